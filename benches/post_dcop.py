@@ -70,3 +70,10 @@ for stage in (1, 2):
         print(f"stage{stage}_{device}_ma = {1e3 * current:.4f}")
         print(f"stage{stage}_{device}_ratio = {current / (target / 20e-6 * iref):.4f}")
 print(f"iref_ua = {1e6 * iref:.3f}")
+
+# reference cascodes and the offset of each reference from the stage device it copies
+cascodes = [vce_on[f"xdut.xcore.xb.xqk{line}.qnpn13g2"] for line in (1, 2)]
+offsets = [abs(vce_on[f"xdut.xcore.xb.xqr{line}.qnpn13g2"] - vce_on[f"xdut.xcore.xs{stage}.xq{line}.qnpn13g2"])
+           for line in (1, 2) for stage in (1, 2)]
+print(f"ref_cascode_vce_min_v = {worst(cascodes, 'min'):.4f}")
+print(f"ref_offset_max_v = {worst(offsets, 'max'):.4f}")

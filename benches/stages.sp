@@ -10,11 +10,13 @@ bira vdd irefa i=20u*tanh(max(v(vdd)-v(irefa),0)/0.1)
 xena ena irefa irefia pda pdba qca vdd 0 enable
 xba irefia vb1a vb2a vcasa vb1ra vb2ra vb1ra vb2ra pda pdba qca vdd 0 bias
 xlga p1 ina coil l=0.47n
-xs1a ina ld1a vb1a vb2a vcasa rtn1a 0 stage
+xs1a ina ld1a vb1a vb2a vcasa rtn1a rtnc1a 0 stage
+xretc1a rtnc1a 0 ret l=5p r=0.05
 xld1a vdd ld1a coil l=0.6n
 cdca ld1a p2 100p
 xret1a rtn1a 0 ret
-xs2a in2a ld2a vb1a vb2a vcasa rtn2a 0 stage
+xs2a in2a ld2a vb1a vb2a vcasa rtn2a rtnc2a 0 stage
+xretc2a rtnc2a 0 ret l=5p r=0.05
 rt2a in2a 0 50
 xld2a vdd ld2a coil l=0.6n
 xcouta ld2a out2a cap_cmim w=26u l=26u
@@ -28,12 +30,14 @@ xenb enb irefb irefib pdb_ pdbb qcb vdd 0 enable
 xbb irefib vb1b vb2b vcasb vb1rb vb2rb vb1rb vb2rb pdb_ pdbb qcb vdd 0 bias
 xlgb in1 in1b coil l=0.47n
 rt1b in1 0 50
-xs1b in1b ld1b vb1b vb2b vcasb rtn1b 0 stage
+xs1b in1b ld1b vb1b vb2b vcasb rtn1b rtnc1b 0 stage
+xretc1b rtnc1b 0 ret l=5p r=0.05
 xld1b vdd ld1b coil l=0.6n
 cdcb ld1b ld1t 100p
 rto1b ld1t 0 50
 xret1b rtn1b 0 ret
-xs2b p3 ld2b vb1b vb2b vcasb rtn2b 0 stage
+xs2b p3 ld2b vb1b vb2b vcasb rtn2b rtnc2b 0 stage
+xretc2b rtnc2b 0 ret l=5p r=0.05
 xld2b vdd ld2b coil l=0.6n
 xcoutb ld2b p4 cap_cmim w=26u l=26u
 xret2b rtn2b 0 ret

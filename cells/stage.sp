@@ -1,4 +1,4 @@
-.subckt stage in out vb1 vb2 vcas rtn vss
+.subckt stage in out vb1 vb2 vcas rtn rtnc vss
 
 * input match and dc block
 xcsh in rtn cap_cmim w=4.5u l=4.5u        $ 30 fF shunt arm of the l-match with lg
@@ -13,11 +13,11 @@ xrb2 vb2 b2 vss rppd w=0.5u l=4u          $ 2.2 k, far above q2 base impedance
 xq2 x b2 rtn vss npn13G2 Nx=10            $ 2.5 mA, voltage-biased from the reference
 
 * cascode
-* its base bypass returns to vss, because through the emitter strap the
-* return inductance turns q3 negative near 60 ghz and takes k below 1
+* its base bypass returns on its own strap (rtnc), because through the emitter
+* strap the return inductance turns q3 negative near 60 ghz and takes k below 1
 xq3 out b3 x vss npn13G2 Nx=10
 xrcas vcas b3 vss rppd w=0.5u l=2u        $ 1.2 k, isolates the two stages on vcas
-xccas b3 vss cap_cmim w=20u l=20u         $ 0.6 pF, to vss and not to rtn
+xccas b3 rtnc cap_cmim w=20u l=20u        $ 0.6 pF
 
 * shunt feedback, sets the real part of the input
 xrf out f vss rppd w=1u l=3u              $ 840 ohm
