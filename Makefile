@@ -1,10 +1,13 @@
 PYTHON ?= /usr/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
-CONFIG := signoff/haavi.toml
+CONFIGS := signoff/core.toml signoff/haavi.toml
 BENCHES := sparam stages noise dcop supply wake bias_loop
+GDS := build/gds/core.gds
+EXTRACTED := build/extracted/core.spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test main signoff ci pending
+.PHONY: setup test gds extract main signoff ci pending png
 
 setup: $(VENV)/.done
 
@@ -17,12 +20,27 @@ $(VENV)/.done: pyproject.toml
 test: setup
 	$(VENV)/bin/pytest -q tests
 
-# every bench at the typical corner, one after another
-main: setup
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+# layout of the core, and the flat netlist that the macro decks simulate
+gds: $(GDS)
 
-signoff: setup
-	signoff run $(CONFIG)
+$(GDS): $(wildcard layout/*.py) cells/stage.sp cells/bias.sp cells/core.sp cells/match.sp
+	$(PYTHON_EXE) layout/core.py
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) signoff/core.toml
+	signoff extract signoff/core.toml core
+
+png: $(GDS)
+	$(PYTHON_EXE) layout/png.py $(GDS) doc/core.png
+
+# every bench at the typical corner, one after another
+main: setup extract
+	@for bench in $(BENCHES); do signoff sim signoff/haavi.toml $$bench --corner tt || exit 1; done
+
+# every configuration, whole; a failed or broken one fails the target after the rest have run
+signoff: setup extract
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 ci: test signoff
 

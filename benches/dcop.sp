@@ -1,5 +1,6 @@
 Haavi DC operating points, active and power-down
 .include cells/coil.sp
+.include cells/match.sp
 .include cells/core.sp
 .include cells/haavi.sp
 

@@ -1,5 +1,6 @@
 Haavi noise figure at 24 GHz
 .include cells/coil.sp
+.include cells/match.sp
 .include cells/core.sp
 .include cells/haavi.sp
 

@@ -1,5 +1,6 @@
 Haavi S-parameters, 1 to 60 GHz
 .include cells/coil.sp
+.include cells/match.sp
 .include cells/core.sp
 .include cells/haavi.sp
 

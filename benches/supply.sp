@@ -1,5 +1,6 @@
 Haavi supply current, off and on, and power-up with en low
 .include cells/coil.sp
+.include cells/match.sp
 .include cells/core.sp
 .include cells/haavi.sp
 

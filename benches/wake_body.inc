@@ -1,5 +1,6 @@
 * macro, reference and tone shared by the wake decks
 .include cells/coil.sp
+.include cells/match.sp
 .include cells/core.sp
 .include cells/haavi.sp
 

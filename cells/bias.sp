@@ -130,11 +130,12 @@ xmp_cas cs pd vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4
 xrcas cs vcas vss rppd w=1u l=8u $ 2.1 k, 0.36 to 0.51 v with the q3 base currents
 
 * reference cascode base
-* vcr sits one i r drop below vcas, so the reference cascodes keep 0.3 v of vce at ff, 85 c
-* while each reference device stays within 0.3 v of the stage device it copies
-xmp_vcr vcas pd vcs vdd sg13_hv_pmos w=2u l=0.45u
-xrvcr vcs vcr vss rppd w=0.5u l=46u $ 24 k
-xmn_vcr vcr iref vss vss sg13_hv_nmos w=2u l=1u $ 10 ua unit, 0.3 v across xrvcr
+* vcr hangs from vdd, not from vcas, and sits about 0.3 v below vcas, so the reference cascodes
+* keep 0.3 v of vce at ff, 85 c. Hung from vcas it followed the stages' cascode base current
+* down and let the bias latch with both lines high.
+xmp_vcr vcs pd vdd vdd sg13_hv_pmos w=2u l=0.45u
+xrvcr vcs vcr vss rppd w=0.5u l=122u $ 64 k
+xmn_vcr vcr iref vss vss sg13_hv_nmos w=2u l=1u $ 10 ua unit, about 13 ua at its vds
 xmn_vcroff vcr pd vss vss sg13_hv_nmos w=1u l=0.45u
 
 * power-down clamps

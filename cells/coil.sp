@@ -5,7 +5,7 @@ rcoil m b {2*3.14159265*24e9*l/12}
 .ends coil
 
 .subckt ret a b l=20p r=0.3
-* emitter return strap, estimated until the core is drawn
+* return strap, estimated from its drawn width and length
 lret a m {l}
 rret m b {r}
 .ends ret

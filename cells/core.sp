@@ -8,7 +8,7 @@ xs2 ld1 ld2 vb1 vb2 vcas rtn2 rtnc2 vss stage
 xb irefi vb1 vb2 vcas vb1r vb2r vb1r vb2r pd pdb qc vdd vss bias
 
 * output dc block
-xcout ld2 out cap_cmim w=26u l=26u        $ 1 pF, series arm of the output match
+xcout ld2 out cout
 
 * estimated wire loads until the core is drawn
 xw1 in vss cparasitic c=8f
