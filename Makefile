@@ -7,7 +7,7 @@ GDS := build/gds/core.gds
 EXTRACTED := build/extracted/core.spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test gds extract main signoff ci pending png
+.PHONY: setup test gds extract returns main signoff ci pending png
 
 setup: $(VENV)/.done
 
@@ -30,6 +30,10 @@ extract: $(EXTRACTED)
 
 $(EXTRACTED): $(GDS) signoff/core.toml
 	signoff extract signoff/core.toml core
+
+# return models from the drawn straps, committed as cells/returns.sp
+returns:
+	$(PYTHON_EXE) layout/returns.py
 
 png: $(GDS)
 	$(PYTHON_EXE) layout/png.py $(GDS) doc/core.png

@@ -1,6 +1,7 @@
 Haavi core S21 at 24 GHz, with its coils and returns and an ideal reference
 .include cells/coil.sp
 .include cells/match.sp
+.include cells/returns.sp
 
 vsup vdd 0 {vdd}
 iref vdd irefi dc 20u

@@ -1,7 +1,8 @@
 Haavi noise figure at 24 GHz
 .include cells/coil.sp
 .include cells/match.sp
-.include cells/core.sp
+.include cells/returns.sp
+.include build/extracted/core.spice
 .include cells/haavi.sp
 
 vsup vdd 0 {vdd}

@@ -1,7 +1,8 @@
 Haavi S-parameters, 1 to 60 GHz
 .include cells/coil.sp
 .include cells/match.sp
-.include cells/core.sp
+.include cells/returns.sp
+.include build/extracted/core.spice
 .include cells/haavi.sp
 
 vsup vdd 0 {vdd}

@@ -1,6 +1,7 @@
 Haavi stage two-ports, each biased through lines that carry both stages
 .include cells/coil.sp
 .include cells/match.sp
+.include cells/returns.sp
 
 vsup vdd 0 {vdd}
 ven enp 0 {vlogic}

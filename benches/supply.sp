@@ -1,7 +1,8 @@
 Haavi supply current, off and on, and power-up with en low
 .include cells/coil.sp
 .include cells/match.sp
-.include cells/core.sp
+.include cells/returns.sp
+.include build/extracted/core.spice
 .include cells/haavi.sp
 
 .param en_on=0

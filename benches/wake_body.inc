@@ -1,7 +1,8 @@
 * macro, reference and tone shared by the wake decks
 .include cells/coil.sp
 .include cells/match.sp
-.include cells/core.sp
+.include cells/returns.sp
+.include build/extracted/core.spice
 .include cells/haavi.sp
 
 ren enp en 1k

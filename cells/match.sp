@@ -1,6 +1,5 @@
-* coil and return values of the macro, shared with the stage testbench
+* coil values and output dc block of the macro, shared with the stage testbench
 .param lg=0.47n ld1=0.6n ld2=0.6n
-.param lret=20p rret=0.3 lretc=5p rretc=0.05
 
 .subckt cout a b
 xcap a b cap_cmim w=26u l=26u $ 1 pF, series arm of the output match

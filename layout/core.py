@@ -7,7 +7,7 @@ import kit  # noqa: E402
 import stage  # noqa: E402
 import bias  # noqa: E402
 
-STAGE_GAP = 14.0
+STAGE_GAP = 10.0
 CHANNEL_TRACK = 2.5
 LINE_WIDTH = 1.0
 BIAS_LINES = ["vb1", "vb2", "vcas", "vss"]
@@ -45,8 +45,9 @@ def moved(box, dx, dy):
 
 
 def draw(layout):
-    stage_cell, stage_ports = stage.draw(layout)
-    bias_cell, bias_ports = bias.draw(layout)
+    stage_cell = stage.draw(layout)
+    bias_cell = bias.draw(layout)
+    stage_ports, bias_ports = stage.PORTS, bias.PORTS
     core = layout.create_cell("core")
 
     stage_box = stage_cell.dbbox()

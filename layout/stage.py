@@ -21,6 +21,12 @@ PORTS = {
     "vss": ("Metal1", db.DBox(32.1, 0.0, 36.7, 1.0)),
 }
 
+# returns as drawn: length from the middle of what they carry to the port, width, metals
+STRAPS = {
+    "rtn": (15.7, 7.1, ["Metal3", "Metal4", "Metal5"]),
+    "rtnc": (12.0, 21.2, ["Metal5"]),
+}
+
 
 def stack(cell, bottom, top, x, y, columns, rows, top_columns=1, top_rows=1):
     """A via stack with its own count of top vias (kit.via draws one)."""
