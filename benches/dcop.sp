@@ -27,9 +27,9 @@ op
 write dcop_off.raw all
 show q : ic ib > q_off.txt
 
-* power-down once more with gmin far below its default, so that no
+* power-down once more with gmin and the node shunt far below their defaults, so that no
 * reverse-biased junction is held up by the simulator's own conductance
-option gmin=1e-15
+option gmin=1e-15 rshunt=1e15
 op
 write dcop_off_gmin.raw all
 .endc

@@ -48,6 +48,14 @@ def vce(raw, terminals):
     return {device: node(c) - node(e) for device, (c, b, e) in terminals.items()}, plot
 
 
+def named(block, device):
+    """A core device by its schematic path; the flat extracted core joins the levels with '_'."""
+    for name in (f"xdut.xcore.{block}.{device}.qnpn13g2", f"xdut.xcore.{block}_{device}.qnpn13g2"):
+        if name in terminals:
+            return name
+    sys.exit(f"no device {block}.{device} in the expanded netlist")
+
+
 terminals = devices(os.path.join(run_dir, "listing.txt"))
 vce_on, plot_on = vce("dcop_on.raw", terminals)
 vce_off, _ = vce("dcop_off.raw", terminals)
@@ -66,14 +74,14 @@ for device in sorted(on):
 iref = float(plot_on["i(viref)"].real[0])
 for stage in (1, 2):
     for device, target in (("q1", 2.0e-3), ("q2", 2.5e-3)):
-        current = on[f"xdut.xcore.xs{stage}.x{device}.qnpn13g2"]["ic"]
+        current = on[named(f"xs{stage}", f"x{device}")]["ic"]
         print(f"stage{stage}_{device}_ma = {1e3 * current:.4f}")
         print(f"stage{stage}_{device}_ratio = {current / (target / 20e-6 * iref):.4f}")
 print(f"iref_ua = {1e6 * iref:.3f}")
 
 # reference cascodes and the offset of each reference from the stage device it copies
-cascodes = [vce_on[f"xdut.xcore.xb.xqk{line}.qnpn13g2"] for line in (1, 2)]
-offsets = [abs(vce_on[f"xdut.xcore.xb.xqr{line}.qnpn13g2"] - vce_on[f"xdut.xcore.xs{stage}.xq{line}.qnpn13g2"])
+cascodes = [vce_on[named("xb", f"xqk{line}")] for line in (1, 2)]
+offsets = [abs(vce_on[named("xb", f"xqr{line}")] - vce_on[named(f"xs{stage}", f"xq{line}")])
            for line in (1, 2) for stage in (1, 2)]
 print(f"ref_cascode_vce_min_v = {worst(cascodes, 'min'):.4f}")
 print(f"ref_offset_max_v = {worst(offsets, 'max'):.4f}")

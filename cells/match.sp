@@ -1,5 +1,5 @@
 * coil values and output dc block of the macro, shared with the stage testbench
-.param lg=0.47n ld1=0.6n ld2=0.6n
+.param lg=0.49n ld1=0.40n ld2=0.60n
 
 .subckt cout a b
 xcap a b cap_cmim w=26u l=26u $ 1 pF, series arm of the output match

@@ -576,7 +576,7 @@ def rows(layout):
                 (pmos, mos("c2", "pg", "vdd")), (pmos, mos("c1", "pg", "vdd")),
                 (pmos, mos("c2", "pg", "vdd")), well,
                 (mos_unit(layout, "pmosHV", 1, 0.45), mos("pg", "pdb", "vdd")),
-                (mos_unit(layout, "pmosHV", 2, 0.45), mos("vcas", "pd", "vcs")), well,
+                (mos_unit(layout, "pmosHV", 2, 0.45), mos("vcs", "pd", "vdd")), well,
                 (switch, mos("c1", "qcb", "f1")), (switch, mos("c1", "qcb", "a1")),
                 (dummy_f, mos("f1", "qc", "f1")), (dummy_a, mos("a1", "qc", "a1")), well,
                 (mos_unit(layout, "pmosHV", 40, 0.45, 4), mos("cs", "pd", "vdd")),
@@ -603,8 +603,9 @@ def rows(layout):
     resistors = [tie, (resistor_stack(layout, "line_resistors", [
         [(0.5, 64, "vb1r", "vss"), (0.5, 39, "c1", "a1")],
         [(0.5, 64, "vb1", "vss"), (0.5, 39, "c1", "f1")],
-        [(0.5, 46, "vcs", "vcr"), (0.5, 34, "c2", "f2"), (1, 8, "cs", "vcas"), (0.5, 4, "hs1", "h1"), (1, 5, "hs2", "h2")],
-        [(0.5, 34, "c2", "a2"), (1, 34, "vb2", "vss"), (1, 34, "vb2r", "vss")],
+        [(0.5, 122, "vcs", "vcr")],
+        [(0.5, 34, "c2", "a2"), (0.5, 34, "c2", "f2"), (1, 8, "cs", "vcas"), (0.5, 4, "hs1", "h1"), (1, 5, "hs2", "h2")],
+        [(1, 34, "vb2", "vss"), (1, 34, "vb2r", "vss")],
     ]), {}), tie]
 
     # filter and bypass capacitors, with lanes between them for the nets that climb to the top edge
