@@ -1,0 +1,40 @@
+import os
+
+import numpy as np
+
+from haavi.rawfile import read_raw
+from haavi.settling import crossings, line_settle_time
+
+LINES = ("vb1", "vb2")
+TOLERANCE = 1e-3
+
+run_dir = os.environ.get("SIGNOFF_DIR", ".")
+plot = read_raw(os.path.join(run_dir, "settle.raw"))[-1]
+time = plot["time"].real
+vdd = float(os.environ["SIGNOFF_VDD"])
+
+en = plot["v(en)"].real
+rising = crossings(time, en, 0.5 * en.max(), True)
+if not rising:
+    raise SystemExit("en never rises")
+edge = rising[-1]
+
+traces = {line: plot[f"v(xdut.{line})"].real for line in LINES}
+settle = max(line_settle_time(time, traces[line], edge, TOLERANCE) for line in LINES)
+print(f"settle_ns = {1e9 * settle:.2f}")
+
+# lines at the end of the quick-charge pulse against their final value
+falling = [t for t in crossings(time, plot["v(xdut.qc)"].real, 0.5 * vdd, False) if t > edge]
+if not falling:
+    raise SystemExit("no quick-charge pulse after the en edge")
+print(f"qc_pulse_ns = {1e9 * (falling[0] - edge):.2f}")
+for line in LINES:
+    trace = traces[line]
+    at_end = np.interp(falling[0], time, trace)
+    print(f"{line}_error_mv = {1e3 * abs(at_end - trace[-1]):.3f}")
+
+# drift over the last 100 ns shows whether the final value is final
+tail = time >= time[-1] - 100e-9
+for line in LINES:
+    trace = traces[line]
+    print(f"{line}_tail_drift_mv = {1e3 * np.ptp(trace[tail]):.4f}")

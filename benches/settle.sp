@@ -1,0 +1,21 @@
+Haavi bias line settling after a rising en, from a settled off state, no tone
+.include cells/coil.sp
+.include cells/core.sp
+.include cells/haavi.sp
+
+vsup vdd 0 {vdd}
+ven enp 0 pwl(0 0 5n 0 5.1n {vlogic})
+ren enp en 1k
+biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
+xdut rfin rfout en iref vdd 0 haavi
+rs rfin 0 50
+rl rfout 0 50
+
+.save v(en) v(xdut.qc) v(xdut.vb1) v(xdut.vb2)
+
+.control
+set num_threads=1
+tran 10p 800n 0 50p
+write settle.raw
+.endc
+.end

@@ -1,0 +1,37 @@
+import numpy as np
+
+
+def crossings(t, v, level: float, rising: bool) -> list[float]:
+    """Times at which v crosses level in one direction, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    return [float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+            for i in edges if above[i + 1] == rising]
+
+
+def line_settle_time(t, v, t_start: float, tolerance: float,
+                     final: float | None = None) -> float:
+    """Time after t_start until v comes and stays within tolerance of its final value.
+
+    The final value is the last sample unless given. The exit from the band is
+    interpolated between the samples on either side of it, so a coarse
+    transient step still gives a fine figure.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t[-1] <= t_start:
+        raise ValueError("record ends before t_start")
+    if final is None:
+        final = v[-1]
+
+    error = np.abs(v - final) - tolerance
+    outside = np.nonzero((t >= t_start) & (error > 0))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        raise ValueError("the trace is outside the band at the end of the record")
+    crossing = t[last] + error[last] * (t[last + 1] - t[last]) / (error[last] - error[last + 1])
+    return float(crossing - t_start)

@@ -1,0 +1,33 @@
+import numpy as np
+import pytest
+
+from haavi.settling import crossings, line_settle_time
+
+
+def test_crossings_interpolate_and_keep_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert crossings(t, v, 0.25, True) == pytest.approx([0.25, 2.25])
+    assert crossings(t, v, 0.25, False) == pytest.approx([1.75, 3.75])
+
+
+def test_exponential_settling_on_a_coarse_grid():
+    tau, edge = 30e-9, 5e-9
+    t = np.linspace(0, 800e-9, 801)
+    v = 0.9 - 0.1 * np.exp(-np.clip(t - edge, 0, None) / tau)
+
+    # 0.1 exp(-x / tau) falls to 1 mV at x = tau ln(100)
+    assert line_settle_time(t, v, edge, 1e-3) == pytest.approx(tau * np.log(100), rel=1e-3)
+
+
+def test_trace_that_never_leaves_the_band():
+    t = np.linspace(0, 1e-6, 11)
+    assert line_settle_time(t, np.full_like(t, 0.5), 0.0, 1e-3) == 0.0
+
+
+def test_record_that_ends_outside_the_band():
+    t = np.linspace(0, 1e-6, 11)
+    v = np.zeros_like(t)
+    v[-1] = 1.0
+    with pytest.raises(ValueError):
+        line_settle_time(t, v, 0.0, 1e-3, final=0.0)
