@@ -14,4 +14,6 @@ vtone src 0 sin(0 6.3246m 24e9)
 rs src rfin 50
 rl rfout 0 50
 
+* Each deck stops 230 ns after its last en edge, which covers the 200 ns limit, the 20 ns
+* settled window and 10 ns more, so that a wake beyond the limit still fails.
 .save v(rfout) v(src) v(en) v(xdut.qc) v(xdut.vb1) v(xdut.vb2)
