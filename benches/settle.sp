@@ -1,6 +1,8 @@
 Haavi bias line settling after a rising en, from a settled off state, no tone
 .include cells/coil.sp
-.include cells/core.sp
+.include cells/match.sp
+.include cells/returns.sp
+.include build/extracted/core.spice
 .include cells/haavi.sp
 
 vsup vdd 0 {vdd}
