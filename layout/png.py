@@ -10,6 +10,9 @@ view = lay.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(properties)
 view.max_hier()
+
+# the pcells' device names would cover the drawing, so texts are hidden
+view.set_config("text-visible", "false")
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.select_cell(view.active_cellview().layout().cell("core").cell_index(), 0)
