@@ -29,7 +29,7 @@ Findings on the plan
      - tt and ss_cold. A 2 percent settling criterion on vb2 halves or doubles Q2's current.
      - risks wake, hides a fault
      - The criterion is 1 dB on the tone, and each line should be within about 1 mV at the end of the quick-charge pulse. The filter constant is 34 and 35 ns, so that without the pulse the lines would need well over 200 ns.
-     - wake ``wake_ns``, ``vb1_error_mv``, ``vb2_error_mv``. The planted one-shot fault is not built yet (see signoff/pending).
+     - wake ``wake_ns``, and settle ``settle_ns``, ``vb1_error_mv`` and ``vb2_error_mv`` (row line_settle at five corners, line_settle_mismatch over ten samples at tt). The planted one-shot fault (one_shot_rc_tenth) must fail line_settle.
    * - 4
      - ss_cold on wake. Shorting the filter resistor puts the bypass capacitor inside the helper loop, which is then unchecked and starved.
      - risks wake
@@ -39,7 +39,7 @@ Findings on the plan
      - ff_hot after the vdd ramp. Only iref was clamped, so a relaxing pmos gate or a leaking reference collector is multiplied into the lines.
      - risks idd_off
      - In power-down the pmos mirror gates go to vdd and iref, the reference collectors, the helper collectors and the reference cascode base to vss.
-     - supply ``idd_off_ua``, the worse of the operating point and the end of a 3 us transient, from a run that a failed operating point voids (0.90 uA at ff_hot)
+     - supply ``idd_off_ua``, the worse of the operating point and the end of the transient that follows the vdd ramp, from a run that a failed operating point voids (0.90 uA at ff_hot)
    * - 6
      - The extracted rows would see only the stage and bias layouts, and capacitance-only extraction misses the return inductance.
      - blocks sign-off
