@@ -7,7 +7,7 @@ GDS := build/gds/core.gds
 EXTRACTED := build/extracted/core.spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test gds extract returns main signoff ci pending png
+.PHONY: setup test gds extract returns main signoff ci pending png crossings
 
 setup: $(VENV)/.done
 
@@ -45,6 +45,12 @@ main: setup extract
 # every configuration, whole; a failed or broken one fails the target after the rest have run
 signoff: setup extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# each block's shortest bench at the crossings that the corners leave out, outside CI
+CROSSINGS := ss_cold_high,ss_hot_high,ff_hot_low,ff_cold_low,passive_fast_hbt_slow,passive_slow_hbt_fast
+crossings: setup extract
+	@for bench in stages bias_loop enable settle sparam noise dcop; do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench || exit 1; done
 
 ci: test signoff
 
