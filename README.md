@@ -1,6 +1,6 @@
 # Haavi
 
-Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar and short-range radio. Two identical npn13G2 fT-doubler cascode stages carry the gain. A beta-helper mirror biases both stages from a 20 uA reference, and an enable block on sg13_hv devices powers the macro down to below a microamp and wakes it within 65 ns of a rising enable. Every block is a hand-written ngspice netlist at transistor level on the PDK's devices.
+Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar and short-range radio. Two identical npn13G2 fT-doubler cascode stages carry the gain. A beta-helper mirror biases both stages from a 20 uA reference, and an enable block on sg13_hv devices powers the macro down to below a microamp and wakes it within 66 ns of a rising enable. Every block is a hand-written ngspice netlist at transistor level on the PDK's devices.
 
 ```
                      vdd                  vdd
@@ -16,7 +16,7 @@ Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar
                    +---------------------------+---- en (1.2 V CMOS)
 ```
 
-Each stage is an fT doubler: Q1 takes the input on its base and, as an emitter follower, drives Q2's base through a cap_cmim, and both collectors join under the cascode Q3. An rppd and cap_cmim shunt feedback from the cascode collector to Q1's base sets the real part of the input, and an L-match (the external Lg and a shunt cap_cmim) brings it to 50 ohm. The coils (Q of 12 at 24 GHz) and the emitter return straps are lumped models outside the core.
+Each stage is an fT doubler: Q1 takes the input on its base and, as an emitter follower, drives Q2's base through a cap_cmim, and both collectors join under the cascode Q3. An rppd and cap_cmim shunt feedback from the cascode collector to Q1's base sets the real part of the input, and an L-match (the external Lg and a shunt cap_cmim) brings it to 50 ohm. The coils (Q of 12 at 24 GHz, Lg 0.49 nH, Ld1 0.40 nH, Ld2 0.60 nH, set once in cells/match.sp) and the return straps are lumped models outside the core.
 
 The bias mirrors the 20 uA reference, through hv nmos and pmos mirrors, into one reference unit per line: an npn13G2 of one emitter against the twenty emitters that the two stages hang on the line, with its own cascode on vcas. A loop helper closes the beta-helper loop through a twin of the stage base feeds. An identical line driver, whose base is filtered by a 34 ns RC, drives the line, so the filter carries no stage base current. In power-down every mirror node is clamped and a 6.5 MOhm rhigh divider holds vcas at 0.6 of vdd.
 
@@ -35,28 +35,41 @@ The enable block translates en to the vdd domain with a current-limited hv nmos 
 
 ## Results
 
-All figures are schematic figures (transistors with estimated wire loads, since the core is not drawn yet). They come from one `signoff run signoff/haavi.toml`, made by `.ci/run` on a clean clone on 2026-12-23 with the design as committed alongside this table, which ended SIGNOFF OPEN. The limits are those of the specification. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the dcop bench runs every process at 2.5 V and 85 C.
+Each cell gives the schematic figure, then the extracted one. The schematic figures are those of the first circuit (transistors with estimated wire loads, before the reference cascode change and the coil retune), from the clean-clone `.ci/run` of the README's previous revision, which ended SIGNOFF OPEN. The extracted figures come from `signoff run signoff/haavi.toml` on the design as committed alongside this table, with every macro deck simulating the flat extracted core, and the stage and bias benches the extracted stage and bias, which ended SIGNOFF OPEN with model_s21 alone open. The limits are those of the specification. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the dcop rows at 2.5 V and 85 C run every process there.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| S21 at 24 GHz (dB) | >= 13 | 24.30 | 26.13 | 22.10 | 22.58 | 26.46 |
-| S11, 23 to 25 GHz (dB) | <= -9 | -15.16 | -16.43 | -13.46 | -14.26 | -12.17 |
-| Rollett K, 1 to 60 GHz, least | > 1 | 3.43 | 3.31 | 4.11 | 3.58 | 2.88 |
-| abs(delta), 1 to 60 GHz, greatest | < 1 | 0.921 | 0.909 | 0.909 | 0.933 | 0.935 |
-| K of each stage two-port, least | > 1 | 1.36 | 1.35 | 1.43 | 1.38 | 1.29 |
-| NF at 24 GHz (dB) | <= 6.0 | 3.64 | 3.19 | 4.70 | 4.03 | 2.64 |
-| Settled transient gain after wake (dB) | >= 13 | 24.30 | 26.08 | 22.05 | 22.66 | 26.48 |
-| Wake-up from a settled off state (ns) | <= 200 | 43.3 | 41.9 | 63.4 | 45.2 | 29.4 |
-| Wake-up after a 20 ns off gap (ns) | <= 200 | 35.0 | 33.7 | 49.1 | 37.2 | 24.9 |
-| Wake-up after a 70 ns off gap (ns) | <= 200 | 41.1 | 39.4 | 59.0 | 43.5 | 28.6 |
-| Wake-up after a 150 ns off gap (ns) | <= 200 | 43.0 | 41.6 | 62.9 | 45.0 | 29.4 |
-| Bias loop phase margin, both states (deg) | >= 45 | 62.3 | 62.4 | 64.7 | 62.7 | 60.5 |
-| Greatest npn13G2 Vce, 2.5 V, 85 C (V) | <= 1.5 | 1.41 | 1.36 | 1.36 | 1.44 | 1.44 |
-| Enable rising to clamps released (ns) | <= 2 | 0.99 | 1.10 | 1.41 | 0.92 | 0.70 |
-| Power-down supply current (uA) | <= 2 at ff_hot | | | | 0.90 | |
-| Active supply current (mA) | <= 12 at tt | 9.75 | | | | |
+| S21 at 24 GHz (dB) | >= 13 | 24.30 / 24.83 | 26.13 / 26.84 | 22.10 / 22.72 | 22.58 / 23.08 | 26.46 / 27.17 |
+| S11, 23 to 25 GHz (dB) | <= -9 | -15.16 / -23.80 | -16.43 / -19.32 | -13.46 / -11.23 | -14.26 / -24.18 | -12.17 / -14.84 |
+| Rollett K, 1 to 60 GHz, least | > 1 | 3.43 / 3.00 | 3.31 / 2.91 | 4.11 / 3.59 | 3.58 / 3.14 | 2.88 / 2.59 |
+| abs(delta), 1 to 60 GHz, greatest | < 1 | 0.921 / 0.922 | 0.909 / 0.912 | 0.909 / 0.911 | 0.933 / 0.933 | 0.935 / 0.935 |
+| K of each stage two-port, least | > 1 | 1.36 / 1.196 | 1.35 / 1.204 | 1.43 / 1.208 | 1.38 / 1.206 | 1.29 / 1.198 |
+| NF at 24 GHz (dB) | <= 6.0 | 3.64 / 3.96 | 3.19 / 3.54 | 4.70 / 5.17 | 4.03 / 4.29 | 2.64 / 2.82 |
+| Settled transient gain after wake (dB) | >= 13 | 24.30 / 24.98 | 26.08 / 26.87 | 22.05 / 22.65 | 22.66 / 23.26 | 26.48 / 27.31 |
+| Wake-up from a settled off state (ns) | <= 200 | 43.3 / 44.9 | 41.9 / 44.3 | 63.4 / 65.6 | 45.2 / 46.9 | 29.4 / 31.9 |
+| Wake-up after a 20 ns off gap (ns) | <= 200 | 35.0 / | 33.7 / | 49.1 / 49.8 | 37.2 / | 24.9 / |
+| Wake-up after a 70 ns off gap (ns) | <= 200 | 41.1 / | 39.4 / | 59.0 / 60.4 | 43.5 / | 28.6 / |
+| Wake-up after a 150 ns off gap (ns) | <= 200 | 43.0 / | 41.6 / | 62.9 / 64.6 | 45.0 / | 29.4 / |
+| Lines within 1 mV after en rising (ns) | <= 200 | / 93.2 | / 111.9 | / 108.4 | / 81.1 | / 74.3 |
+| Bias loop phase margin, both states (deg) | >= 45 | 62.3 / 56.3 | 62.4 / 56.8 | 64.7 / 59.1 | 62.7 / 56.2 | 60.5 / 54.1 |
+| Greatest npn13G2 Vce, 2.5 V, 85 C (V) | <= 1.5 | 1.41 / 1.41 | 1.36 / 1.36 | 1.36 / 1.36 | 1.44 / 1.44 | 1.44 / 1.44 |
+| Least reference cascode Vce (V) | >= 0.3 | / 0.70 | / 1.07 | / 0.80 | / 0.33 | / 0.68 |
+| Enable rising to clamps released (ns) | <= 2 | 0.99 / 0.99 | 1.10 / 1.10 | 1.41 / 1.41 | 0.92 / 0.92 | 0.70 / 0.70 |
+| Power-down supply current (uA) | <= 2 at ff_hot | | | | 0.90 / 0.94 | |
+| Active supply current (mA) | <= 12 at tt | 9.75 / 10.01 | | | | |
+| Core S21 alone, ideal reference (dB) | >= 13 | / 24.98 | | | | |
 
-Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap rows, the enable row and its crossing (ss, -40 C, 2.5 V with en at 1.08 V, 1.03 ns) are rows of the project's own configuration. Over ten mismatch samples at tt, S21 spans 23.08 to 25.41 dB and the active current 8.96 to 10.52 mA. The stretch noise figure of 5 dB at tt is met on the schematic (3.64 dB), and the stretch compression row has no model yet. The row on the model's agreement with the transistors stands in signoff/pending, as do the parts that are not built: the drawn core, the model, the datasheet, the layout fault, the crossings run and the two sweep targets. The whole run took 1166 s on 8 cores.
+Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes now run at ss_hot alone, the slowest corner. The gap, line-settling, reference-cascode and enable rows are rows of the project's own configuration. The enable block is not drawn, so its figures are schematic in both columns. Over ten mismatch samples at tt on the extracted core, S21 spans 23.17 to 25.88 dB, the active current 9.01 to 10.89 mA and the line settling 91.3 to 95.0 ns. The stretch noise figure of 5 dB at tt is met on the extracted core (3.96 dB), and the stretch compression row has no model yet. The row on the model's agreement with the transistors stands in signoff/pending, as do the model, the datasheet, the model side of the base-feed fault, the logic fault (none applies) and the two sweep targets.
+
+signoff reports the macro rows as met on the schematic, because their decks also hold the enable block, which is listed as a schematic cell. The core in those decks is the extracted one, as run.sp in each run folder shows (the flat netlist of `make extract`, 239 devices and 1650 wiring capacitors), and cells.spice shows the extracted stage and bias for the stage and bias loop benches.
+
+## Layout
+
+![core layout](doc/core.png)
+
+The core is drawn by `layout/core.py` from the kit's SG13_dev PCells (`make gds`, picture by `make png`). Both stages are one cell (63.2 by 53.2 um) placed twice in one orientation, with the input at the left, the output through Cout at the right, and the bias block (127.4 by 161.9 um) below a channel that carries vb1, vb2, vcas and vss to both stages. signoff/core.toml holds DRC, LVS, extraction and the core's own S21 row, and ended SIGNOFF PASS. The core is 41,561 um2 (core.area_um2). KLayout's density and antenna rules are not run.
+
+The emitter return (rtn1, rtn2) and the cascode base bypass return (rtnc1, rtnc2) of each stage leave the core on their own straps and ports. Magic extracts no inductance, so each strap is modelled by `layout/returns.py` (Grover's formula for a straight bar, and the sheet resistance of the stacked metals) as 6.0 pH and 0.065 ohm (rtn, 15.7 by 7.1 um on Metal3 to Metal5) and 2.4 pH and 0.050 ohm (rtnc, 12 by 21.2 um on Metal5), in cells/returns.sp.
 
 ## Using the macro
 
