@@ -7,7 +7,7 @@ GDS := build/gds/core.gds
 EXTRACTED := build/extracted/core.spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test gds extract returns main signoff ci pending png crossings
+.PHONY: setup test gds extract returns main signoff ci pending png crossings compression
 
 setup: $(VENV)/.done
 
@@ -53,6 +53,10 @@ crossings: setup extract
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench || exit 1; done
 
 ci: test signoff
+
+# power-swept gain at 24 GHz, outside ci
+compression: setup extract
+	signoff sim benches/compression.toml compression --corner tt,ss_hot
 
 pending:
 	@cat signoff/pending
