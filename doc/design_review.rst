@@ -43,8 +43,8 @@ Findings on the plan
    * - 6
      - The extracted rows would see only the stage and bias layouts, and capacitance-only extraction misses the return inductance.
      - blocks sign-off
-     - Covered in the layout work: the core gets its layout key and every macro deck runs the extracted core. The emitter returns already come out on their own ports (rtn1, rtn2) with a lumped model of 20 pH and 0.3 ohm.
-     - not built yet (``core_layout`` in signoff/pending)
+     - Closed. Every macro deck includes the flat extracted core of ``make extract``, and the stage and bias benches take the extracted stage and bias. Each emitter return and each cascode bypass return leaves the core on its own strap and port, modelled from its drawn size (6.0 pH and 0.065 ohm, 2.4 pH and 0.050 ohm).
+     - every locked row on the extracted core at five corners and over mismatch (README results), and one run with every return inductance doubled (below)
    * - 7
      - A matched feedback stage adds 0.26 to 0.30 to F, so the macro could reach 6.0 to 6.7 dB at ss_hot.
      - risks nf
@@ -153,3 +153,65 @@ The noise bench runs .noise on the whole macro and prints each device's share of
      - 2.2 %
 
 The shares are of the output noise without the source's own noise. The poly resistors do make thermal noise in these runs (the feedback rppd is the third largest source).
+
+Review of the first circuit
+---------------------------
+
+Figures are extracted figures from ``signoff run signoff/haavi.toml`` on the drawn core, as in the README, unless a run outside CI is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - Fix or decision
+     - Covered by
+   * - R1
+     - Reference cascodes at 0.07 to 0.43 V of Vce at 2.5 V and 85 C.
+     - The reference cascode base (vcr) hangs from vdd through a 64 k rppd carrying a 10 uA mirror unit, about 0.3 V below vcas. A first form hung from vcas latched the bias with both lines high at ss_hot (see the note on the latch).
+     - rows ref_cascode_vce and ref_cascode_vce_hot (least 0.33 V, ff_hot), dcop ``ref_offset_max_v`` (at most 0.32 V, ss_hot), bias_loop at the corners and crossings
+   * - R2
+     - Input P1dB near -21 dBm at tt against the stretch row of -20 dBm.
+     - No change made. Runs on the schematic outside CI (``make compression``, one change each in a scratch copy) gave at tt and ss_hot: unchanged -21.3 and -23.8 dBm; Q1 current up 25 percent -19.9 and -23.4 dBm at 10.9 mA; shunt feedback near 600 ohm -19.2 and -21.9 dBm (S21 22.1 dB); near 400 ohm -16.9 and -19.7 dBm, but S11 of -9.06 dB at ff_cold and NF of 5.72 dB at ss_hot; follower capacitor 0.2 pF -21.0 and -23.0 dBm; snubber near 200 ohm -21.2 and -23.3 dBm. Stage 2's follower runs out of emitter swing first. No single change reaches -20 dBm at both corners with the match and noise held. On the extracted core at tt the same deck gives -21.8 dBm (one run outside CI).
+     - stretch row ip1db, which waits for the model; the compression record on the extracted macro
+   * - R3
+     - The wake had no mismatch run.
+     - A tone-free line-settling bench prints the time for vb1 and vb2 to stay within 1 mV and the error at the end of the pulse.
+     - rows line_settle (74.7 to 112.1 ns) and line_settle_mismatch (91.5 to 95.1 ns over ten samples at tt); the one-shot fault is caught by line_settle
+   * - R4
+     - CI took 132 CPU-minutes, 85 percent in the wake decks.
+     - Wake decks at a 4 ps largest step (2 against 4 ps on the schematic: tt 42.40 against 42.57 ns and 24.47 against 24.51 dB, ff_cold 29.34 against 29.40 ns and 26.67 against 26.71 dB, half the CPU time), each stopping 230 ns after its last en edge. The supply deck ramps vdd at a 1 ns step and wakes in a second 300 ns transient (105 to 18 CPU seconds at tt on the schematic). The one-shot fault reruns the settling row. The gap wakes run at ss_hot, their slowest corner.
+     - the clean-clone ``.ci/run`` with the extracted core: 519 s wall and 50.4 CPU-minutes on 8 cores
+   * - R5
+     - abs(delta) peaks at 1 GHz, the thinnest stability margin.
+     - None needed. sparam prints ``delta_at_f_ghz``, still 1 GHz on the extracted core, with 0.935 at ff_cold.
+     - row delta
+   * - R6
+     - A listed core hides the stage and bias layouts.
+     - The listed cells stay stage, bias and enable, stage and bias with the core's GDS as their layout. The macro decks include the flat extracted core. cells.spice in the stages and bias_loop run folders shows the extracted stage and bias, and run.sp in every macro run folder the extracted core (239 devices, 1650 wiring capacitors).
+     - signoff run folders
+   * - R7
+     - The cascode bypass return loses its inductance in extraction.
+     - xccas returns on its own Metal5 strap to its own port (rtnc), modelled like rtn from its drawn size.
+     - stage_k (at least 1.196 at the corners), and the doubled-inductance run below
+   * - R8
+     - The stage bench carried its own copies of the coils and Cout.
+     - The coil values and Cout are defined once in cells/match.sp, and the return models in cells/returns.sp, both included by the macro and the stage benches. The model's share (the core-level capacitance on in, ld1, ld2 and out) comes with the model.
+     - stages and sparam decks
+   * - R9
+     - Merging the off-gap wakes saves nothing.
+     - Each wake deck stops 230 ns after its edge.
+     - wake decks
+
+The coils were retuned once on the extracted core at tt, from Lg 0.47 nH, Ld1 0.60 nH and Ld2 0.60 nH to 0.49, 0.40 and 0.60 nH, because the wiring capacitance on the stage output and on b1 took S11 to -6.1 dB at ss_hot (see the note on the extracted input match).
+
+Doubled return inductance
+-------------------------
+
+One run outside CI on the extracted core (sparam, stages and noise at the five corners) with every return inductance doubled (12.1 pH for rtn, 4.8 pH for rtnc) gave S21 of 22.56 dB or more (0.2 to 0.3 dB less), S11 of -11.8 dB or better, K of 2.82 or more, abs(delta) of 0.935 or less, stage K of 1.247 or more (higher than with the drawn values) and NF of 5.14 dB or less. Every row holds.
+
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI at the crossings of benches/crossings.toml (``make crossings``): slow at -40 C and at 85 C with 2.5 V, fast at 85 C and at -40 C with 2.3 V, and slow devices with fast passives and the HBT at wcs (2.3 V, -40 C) and the reverse (2.5 V, 85 C). On the schematic the first form of the vcr shift found no loop gain in bias_loop at ss, 85 C and 2.5 V (and at ss_hot), which led to the fix of R1. On the extracted core with the present bias every row holds at every crossing. The least margins were S21 22.74 dB, S11 -11.9 dB, K 2.64, abs(delta) 0.935, stage K 1.149 (slow passives with a fast HBT), NF 5.11 dB, bias loop phase margin 54.3 deg, line settling 123.4 ns, reference cascode Vce 0.45 V, the enable clamps released within 1.32 ns, and a greatest Vce of 1.488 V at ss, -40 C and 2.5 V, the crossing's own conditions. No case was made a row.

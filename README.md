@@ -35,7 +35,7 @@ The enable block translates en to the vdd domain with a current-limited hv nmos 
 
 ## Results
 
-Each cell gives the schematic figure, then the extracted one. The schematic figures are those of the first circuit (transistors with estimated wire loads, before the reference cascode change and the coil retune), from the clean-clone `.ci/run` of the README's previous revision, which ended SIGNOFF OPEN. The extracted figures come from `signoff run signoff/haavi.toml` on the design as committed alongside this table, with every macro deck simulating the flat extracted core, and the stage and bias benches the extracted stage and bias, which ended SIGNOFF OPEN with model_s21 alone open. The limits are those of the specification. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the dcop rows at 2.5 V and 85 C run every process there.
+Each cell gives the schematic figure, then the extracted one. The schematic figures are those of the first circuit (transistors with estimated wire loads, before the reference cascode change and the coil retune), from the clean-clone `.ci/run` of the README's previous revision, which ended SIGNOFF OPEN. The extracted figures come from the `signoff run signoff/haavi.toml` of one `.ci/run` on a clean clone of the design as committed alongside this table (2026-12-23, empty HOME, 8 cores, 519 s wall, 50.4 CPU-minutes of user plus sys as `time` prints them, 50m5.7s and 0m18.8s), with every macro deck simulating the flat extracted core, and the stage and bias benches the extracted stage and bias, which ended SIGNOFF OPEN with model_s21 alone open. The limits are those of the specification. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the dcop rows at 2.5 V and 85 C run every process there.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Each cell gives the schematic figure, then the extracted one. The schematic figu
 | Wake-up after a 20 ns off gap (ns) | <= 200 | 35.0 / | 33.7 / | 49.1 / 49.8 | 37.2 / | 24.9 / |
 | Wake-up after a 70 ns off gap (ns) | <= 200 | 41.1 / | 39.4 / | 59.0 / 60.4 | 43.5 / | 28.6 / |
 | Wake-up after a 150 ns off gap (ns) | <= 200 | 43.0 / | 41.6 / | 62.9 / 64.6 | 45.0 / | 29.4 / |
-| Lines within 1 mV after en rising (ns) | <= 200 | / 93.2 | / 111.9 | / 108.4 | / 81.1 | / 74.3 |
+| Lines within 1 mV after en rising (ns) | <= 200 | / 93.5 | / 112.1 | / 108.6 | / 81.2 | / 74.7 |
 | Bias loop phase margin, both states (deg) | >= 45 | 62.3 / 56.3 | 62.4 / 56.8 | 64.7 / 59.1 | 62.7 / 56.2 | 60.5 / 54.1 |
 | Greatest npn13G2 Vce, 2.5 V, 85 C (V) | <= 1.5 | 1.41 / 1.41 | 1.36 / 1.36 | 1.36 / 1.36 | 1.44 / 1.44 | 1.44 / 1.44 |
 | Least reference cascode Vce (V) | >= 0.3 | / 0.70 | / 1.07 | / 0.80 | / 0.33 | / 0.68 |
@@ -59,7 +59,7 @@ Each cell gives the schematic figure, then the extracted one. The schematic figu
 | Active supply current (mA) | <= 12 at tt | 9.75 / 10.01 | | | | |
 | Core S21 alone, ideal reference (dB) | >= 13 | / 24.98 | | | | |
 
-Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes now run at ss_hot alone, the slowest corner. The gap, line-settling, reference-cascode and enable rows are rows of the project's own configuration. The enable block is not drawn, so its figures are schematic in both columns. Over ten mismatch samples at tt on the extracted core, S21 spans 23.17 to 25.88 dB, the active current 9.01 to 10.89 mA and the line settling 91.3 to 95.0 ns. The stretch noise figure of 5 dB at tt is met on the extracted core (3.96 dB), and the stretch compression row has no model yet. The row on the model's agreement with the transistors stands in signoff/pending, as do the model, the datasheet, the model side of the base-feed fault, the logic fault (none applies) and the two sweep targets.
+Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes now run at ss_hot alone, the slowest corner. The gap, line-settling, reference-cascode and enable rows are rows of the project's own configuration. The enable block is not drawn, so its figures are schematic in both columns. Over ten mismatch samples at tt on the extracted core, S21 spans 23.17 to 25.88 dB, the active current 9.01 to 10.89 mA and the line settling 91.5 to 95.1 ns. The stretch noise figure of 5 dB at tt is met on the extracted core (3.96 dB), and the stretch compression row has no model yet. The row on the model's agreement with the transistors stands in signoff/pending, as do the model, the datasheet, the model side of the base-feed fault, the logic fault (none applies) and the two sweep targets.
 
 signoff reports the macro rows as met on the schematic, because their decks also hold the enable block, which is listed as a schematic cell. The core in those decks is the extracted one, as run.sp in each run folder shows (the flat netlist of `make extract`, 239 devices and 1650 wiring capacitors), and cells.spice shows the extracted stage and bias for the stage and bias loop benches.
 
@@ -88,15 +88,16 @@ On a fresh machine with the PDK, ngspice and signoff installed:
 | main job: the seven main benches at tt | `make setup && make main` |
 | tests: the measurement package's cases | `make setup && make test` |
 
-`make ci` runs the tests and the whole sign-off, as CI does through `.ci/run`. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
+`make ci` runs the tests, draws and extracts the core, and runs both configurations whole, as CI does through `.ci/run`. `make gds`, `make extract`, `make png` and `make returns` make the layout, the extracted netlist, the picture and cells/returns.sp. `make crossings` and `make compression` run outside CI. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file: stage, bias, enable, core, haavi, coil and return models |
+| cells/ | one block a file: stage, bias, enable, core, haavi, coil and return models, the coil values (match.sp) and the generated return values (returns.sp) |
+| layout/ | the klayout.db scripts that draw the stage, the bias and the core, the return estimate and the layout picture |
 | benches/ | ngspice testbenches and their post scripts |
 | haavi/ | measurement package: raw files, two-port stability, noise figure, envelope settling |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the macro's configuration (haavi.toml), the drawn core's (core.toml) and the pending list |
 | tests/ | pytest cases, with the decks they simulate in tests/cases/ |
 | doc/ | the design review and the notes on design failures |
