@@ -4,6 +4,7 @@ import numpy as np
 
 from haavi.envelope import envelope, settle_time, tone_gain_db
 from haavi.rawfile import read_raw
+from haavi.settling import crossings
 
 TONE = 24e9
 SETTLED = 20e-9
@@ -14,17 +15,9 @@ time = plot["time"].real
 vdd = float(os.environ["SIGNOFF_VDD"])
 
 
-def crossings(signal, level, rising):
-    above = signal > level
-    edges = np.nonzero(above[1:] != above[:-1])[0]
-    edges = [i for i in edges if above[i + 1] == rising]
-    return [time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
-            for i in edges]
-
-
 # the wake edge is the last rising edge of en
 en = plot["v(en)"].real
-rising = crossings(en, 0.5 * en.max(), True)
+rising = crossings(time, en, 0.5 * en.max(), True)
 if not rising:
     raise SystemExit("en never rises")
 edge = rising[-1]
@@ -39,7 +32,7 @@ available = 0.5 * src[t_src >= t_src[-1] - SETTLED].mean()
 print(f"gain_db = {float(tone_gain_db(out[tail].mean(), available)):.3f}")
 
 # lines at the end of the quick-charge pulse against their final value
-falling = [t for t in crossings(plot["v(xdut.qc)"].real, 0.5 * vdd, False) if t > edge]
+falling = [t for t in crossings(time, plot["v(xdut.qc)"].real, 0.5 * vdd, False) if t > edge]
 if not falling:
     raise SystemExit("no quick-charge pulse after the wake edge")
 print(f"qc_pulse_ns = {1e9 * (falling[0] - edge):.2f}")
