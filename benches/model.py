@@ -1,0 +1,236 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from haavi import model
+from haavi.envelope import envelope
+from haavi.noise import nf_db, noise_factor_from_input
+from haavi.rawfile import read_raw
+from haavi.runlog import check_operating_points
+from haavi.settling import crossings
+from haavi.twoport import db20, sparams_from_raw
+from haavi.wiring import capacitors, core_wiring, spice_value
+
+ROOT = Path.cwd()
+RUN_DIR = Path(os.environ["SIGNOFF_DIR"])
+HEADER = Path(os.environ["SIGNOFF_HEADER"])
+NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
+TEMPERATURE = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+F0 = 24e9
+# source impedances of benches/model/noise.sp, in its order
+SOURCE_IMPEDANCES = np.array([50, 25, 100, 50 + 50j, 50 - 50j, 25 + 40j])
+COMPRESSION_POWERS = (-40, -14, -10, -8, -6, -4)
+COMPRESSION_WINDOW = (3e-9, 6e-9)
+# the cubic is fitted up to the first power that compresses the stage by more than this
+FIT_LIMIT_DB = 1.5
+SETTLE_TOLERANCE = 1e-3
+# the decay fit starts after the switch kicks at the end of the quick-charge pulse
+FIT_DELAY = 10e-9
+
+
+def spiceinit() -> None:
+    models = next(Path(line.split()[1]) for line in HEADER.read_text().splitlines()
+                  if line.lower().startswith(".lib"))
+    osdi = sorted(models.parent.parent.glob("osdi/*.osdi"))
+    if not osdi:
+        raise SystemExit(f"no osdi models beside {models.parent}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (RUN_DIR / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(name: str, deck: Path) -> None:
+    """Run one deck with the corner's header and the listed blocks, in the run folder."""
+    title, *body = deck.read_text().splitlines()
+    lines = [title, f".include {HEADER}", f".include {NETLIST}"]
+    for line in body:
+        words = line.split()
+        if words and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            line = f".include {ROOT / words[1]}"
+        lines.append(line)
+    (RUN_DIR / f"{name}.sp").write_text("\n".join(lines) + "\n")
+
+    log = RUN_DIR / f"{name}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=RUN_DIR,
+                                stdout=stream, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed on {name}.sp with status {result.returncode}, see {log}")
+    check_operating_points(RUN_DIR, log.name)
+
+
+def raw(name: str):
+    return read_raw(RUN_DIR / name)[-1]
+
+
+def two_port(plot, first: int, second: int):
+    freq = plot["frequency"].real
+    s = np.empty((freq.size, 2, 2), dtype=complex)
+    for row, i in enumerate((first, second)):
+        for column, j in enumerate((first, second)):
+            s[:, row, column] = plot[f"s_{i}_{j}"]
+    return model.from_s(freq, s)
+
+
+def coils() -> model.Coils:
+    values = {}
+    for line in (ROOT / "cells/match.sp").read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for item in line.split()[1:]:
+                key, value = item.split("=")
+                values[key] = spice_value(value)
+    return model.Coils(values["lg"], values["ld1"], values["ld2"])
+
+
+def at(freq, values, f: float):
+    index = int(np.argmin(np.abs(freq - f)))
+    if abs(freq[index] - f) > 1e6:
+        raise SystemExit(f"no point at {f:g} Hz")
+    return values[index]
+
+
+def stage_noise(stage: int) -> model.NoiseParameters:
+    factors = []
+    for case, impedance in enumerate(SOURCE_IMPEDANCES):
+        plot = raw(f"noise_stage{stage}_{case}.raw")
+        inoise = at(plot["frequency"].real, plot["inoise_spectrum"].real, F0)
+        factors.append(float(noise_factor_from_input(inoise, impedance.real, 0.0)))
+    admittances = 1 / SOURCE_IMPEDANCES
+    parameters = model.fit_noise_parameters(admittances, factors)
+    misfit = np.max(np.abs(parameters.factor(admittances) - factors) / factors)
+    print(f"stage{stage}_fmin_db = {10 * np.log10(parameters.fmin):.3f}")
+    print(f"stage{stage}_rn_ohm = {parameters.rn:.2f}")
+    zopt = 1 / parameters.yopt
+    print(f"stage{stage}_ropt_ohm = {zopt.real:.2f}")
+    print(f"stage{stage}_xopt_ohm = {zopt.imag:.2f}")
+    print(f"stage{stage}_noise_fit_misfit = {misfit:.2e}")
+    if misfit > 0.01:
+        raise SystemExit(f"stage {stage} noise factors do not fit one noise two-port (misfit {misfit:.3g})")
+    return parameters
+
+
+def stage_cubic() -> tuple[float, float]:
+    x, y = [], []
+    for power in COMPRESSION_POWERS:
+        plot = raw(f"compression{power}.raw")
+        time = plot["time"].real
+        amplitudes = []
+        for node in ("v(in2)", "v(ld2)"):
+            t_env, a_env = envelope(time, plot[node].real, F0)
+            window = (t_env >= COMPRESSION_WINDOW[0]) & (t_env <= COMPRESSION_WINDOW[1])
+            amplitudes.append(float(a_env[window].mean()))
+        x.append(amplitudes[0])
+        y.append(amplitudes[1])
+    x, y = np.array(x), np.array(y)
+
+    drop = db20(y[0] / x[0]) - db20(y / x)
+    beyond = np.nonzero(drop > FIT_LIMIT_DB)[0]
+    used = beyond[0] + 1 if beyond.size else x.size
+    if used < 4:
+        raise SystemExit(f"only {used} compression points below {FIT_LIMIT_DB} dB for the cubic fit")
+    a1, a3 = model.fit_cubic(x[:used], y[:used])
+    for power, x_in, gain_drop in zip(COMPRESSION_POWERS, x, drop):
+        print(f"stage drive {power:4d} dBm: input {1e3 * x_in:8.2f} mV, gain drop {gain_drop:6.3f} dB")
+    print(f"stage_a1 = {a1:.4f}")
+    print(f"stage_a3 = {a3:.4f}")
+    print(f"stage_p1db_input_mv = {1e3 * model.p1db_amplitude(a1, a3):.2f}")
+    return a1, a3
+
+
+def wake_term() -> float:
+    plot = raw("settle.raw")
+    time = plot["time"].real
+    en = plot["v(en)"].real
+    rising = crossings(time, en, 0.5 * en.max(), True)
+    if not rising:
+        raise SystemExit("en never rises in the settle run")
+    edge = rising[-1]
+    falling = [t for t in crossings(time, plot["v(qc)"].real, 0.5 * VDD, False) if t > edge]
+    if not falling:
+        raise SystemExit("no quick-charge pulse after the en edge")
+    pulse = falling[0] - edge
+    print(f"qc_pulse_ns = {1e9 * pulse:.2f}")
+
+    settle = []
+    for line in ("vb1", "vb2"):
+        trace = plot[f"v({line})"].real
+        window = time >= falling[0] + FIT_DELAY
+        final, error, tau = model.fit_decay(time[window], trace[window], falling[0])
+        settle.append(model.first_order_settle(pulse, error, tau, SETTLE_TOLERANCE))
+        print(f"{line}_error_mv = {1e3 * abs(error):.3f}")
+        print(f"{line}_tau_ns = {1e9 * tau:.2f}")
+    return max(settle)
+
+
+def main() -> None:
+    spiceinit()
+    for name in ("stages", "noise", "compression", "settle"):
+        simulate(name, ROOT / "benches/model" / f"{name}.sp")
+    simulate("macro", ROOT / "benches/sparam.sp")
+
+    # linear cascade
+    plot = raw("stages.raw")
+    freq = plot["frequency"].real
+    stage1, stage2, cout = two_port(plot, 1, 2), two_port(plot, 3, 4), two_port(plot, 5, 6)
+    wiring = core_wiring(capacitors(ROOT / "build/extracted/core.spice", "core"),
+                         capacitors(NETLIST, "stage"))
+    print(f"wiring_in_ff = {1e15 * wiring.rf_in:.2f}")
+    print(f"wiring_ld1_ff = {1e15 * wiring.ld1:.2f}")
+    print(f"wiring_ld2_ff = {1e15 * wiring.ld2:.2f}")
+    print(f"wiring_out_ff = {1e15 * wiring.rf_out:.2f}")
+    print(f"wiring_ld2_out_ff = {1e15 * wiring.ld2_to_out:.2f}")
+    chain = model.macro_chain(freq, stage1, stage2, cout, coils(), wiring)
+    macro_model = model.cascade(chain)
+    s21_model = db20(macro_model.s[:, 1, 0])
+
+    for name, network in (("stage1", stage1), ("stage2", stage2)):
+        print(f"{name}_s21_24g_db = {at(freq, db20(network.s[:, 1, 0]), F0):.3f}")
+    s21 = at(freq, s21_model, F0)
+    print(f"s21_24g_db = {s21:.3f}")
+    print(f"s11_24g_db = {at(freq, db20(macro_model.s[:, 0, 0]), F0):.3f}")
+    print(f"s22_24g_db = {at(freq, db20(macro_model.s[:, 1, 1]), F0):.3f}")
+    for drop in (1, 3):
+        low, high = model.band_edges(freq, s21_model, drop)
+        print(f"band_{drop}db_low_ghz = {1e-9 * low:.3f}")
+        print(f"band_{drop}db_high_ghz = {1e-9 * high:.3f}")
+
+    # the extracted macro
+    macro_freq, macro_s = sparams_from_raw(raw("sparam.raw"))
+    macro_s21 = at(macro_freq, db20(macro_s[:, 1, 0]), F0)
+    print(f"macro_s21_24g_db = {macro_s21:.3f}")
+    for drop in (1, 3):
+        low, high = model.band_edges(macro_freq, db20(macro_s[:, 1, 0]), drop)
+        print(f"macro_band_{drop}db_low_ghz = {1e-9 * low:.3f}")
+        print(f"macro_band_{drop}db_high_ghz = {1e-9 * high:.3f}")
+    print(f"s21_error_db = {abs(s21 - macro_s21):.3f}")
+
+    # noise at 24 ghz, friis over every block of the chain
+    noise = {"stage 1": stage_noise(1), "stage 2": stage_noise(2)}
+    index = int(np.argmin(np.abs(freq - F0)))
+    blocks = [(network.s[index], noise.get(name)) for name, network in chain]
+    factor = model.chain_noise_factor(blocks, TEMPERATURE)
+    print(f"nf_24g_db = {float(nf_db(factor)):.3f}")
+
+    # compression, each stage a cubic of its own input amplitude
+    a1, a3 = stage_cubic()
+    abcd = [network.a[index] for _, network in chain]
+    nodes = model.node_transfer(abcd)
+    names = [name for name, _ in chain]
+    drive = [nodes[names.index("stage 1")], nodes[names.index("stage 2")]]
+    print(f"ip1db_dbm = {model.input_p1db_dbm(drive, [(a1, a3), (a1, a3)]):.2f}")
+
+    # first-order wake term of the bias lines
+    print(f"line_settle_ns = {1e9 * wake_term():.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)
