@@ -5,9 +5,11 @@ CONFIGS := signoff/core.toml signoff/haavi.toml
 BENCHES := sparam stages noise dcop supply wake bias_loop
 GDS := build/gds/core.gds
 EXTRACTED := build/extracted/core.spice
+JOBS ?= 2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test gds extract returns main signoff ci pending png crossings compression
+.PHONY: setup records test gds extract returns main signoff ci pending png crossings compression \
+	temperature touchstone
 
 setup: $(VENV)/.done
 
@@ -15,6 +17,13 @@ $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+# matplotlib for the record plots, kept out of the package's own dependencies
+records: $(VENV)/.records
+
+$(VENV)/.records: $(VENV)/.done
+	$(VENV)/bin/pip install --quiet -e ".[test,records]"
 	touch $@
 
 test: setup
@@ -57,6 +66,15 @@ ci: test signoff
 # power-swept gain at 24 GHz, outside ci
 compression: setup extract
 	signoff sim benches/compression.toml compression --corner tt,ss_hot
+
+# the band at tt and 2.4 V from -40 to 85 C, recorded in doc/records, outside ci
+TEMPERATURES := $(shell seq -s, -40 5 85)
+temperature: records extract
+	@status=0; \
+	signoff sim benches/temperature.toml temperature --corner tt --samples 0 -j $(JOBS) \
+	    --at temp=$(TEMPERATURES) --out build/records/temperature || status=1; \
+	$(VENV)/bin/python benches/record_temperature.py build/records/temperature $(TEMPERATURES) || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

@@ -88,7 +88,7 @@ On a fresh machine with the PDK, ngspice and signoff installed:
 | main job: the seven main benches at tt | `make setup && make main` |
 | tests: the measurement package's cases | `make setup && make test` |
 
-`make ci` runs the tests, draws and extracts the core, and runs both configurations whole, as CI does through `.ci/run`. `make gds`, `make extract`, `make png` and `make returns` make the layout, the extracted netlist, the picture and cells/returns.sp. `make crossings` and `make compression` run outside CI. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
+`make ci` runs the tests, draws and extracts the core, and runs both configurations whole, as CI does through `.ci/run`. `make gds`, `make extract`, `make png` and `make returns` make the layout, the extracted netlist, the picture and cells/returns.sp. `make crossings`, `make compression` and `make temperature` run outside CI. `make temperature` runs the extracted macro at tt and 2.4 V from -40 to 85 C in 5 C steps over 22 to 26 GHz, and writes doc/records/temperature.csv and its plot. The record targets install matplotlib through the package's `records` extra. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
 
 ## Layout of the repository
 
@@ -100,4 +100,4 @@ On a fresh machine with the PDK, ngspice and signoff installed:
 | haavi/ | measurement package: raw files, two-port stability, noise figure, envelope settling |
 | signoff/ | the locked limits, the macro's configuration (haavi.toml), the drawn core's (core.toml) and the pending list |
 | tests/ | pytest cases, with the decks they simulate in tests/cases/ |
-| doc/ | the design review and the notes on design failures |
+| doc/ | the design review, the notes on design failures, and the records of the sweep targets (records/) |
