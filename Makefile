@@ -63,9 +63,16 @@ crossings: setup extract
 
 ci: test signoff
 
-# power-swept gain at 24 GHz, outside ci
-compression: setup extract
-	signoff sim benches/compression.toml compression --corner tt,ss_hot
+# power-swept gain at 24 GHz beside the model's compression point, recorded in doc/records, outside ci
+COMPRESSION_CORNERS := tt,ss_hot
+compression: records extract
+	@status=0; \
+	signoff sim benches/compression.toml compression --corner $(COMPRESSION_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/records/compression || status=1; \
+	signoff sim signoff/haavi.toml model --corner tt --samples 0 -j $(JOBS) --out build/records/model || status=1; \
+	$(VENV)/bin/python benches/record_compression.py build/records/compression \
+	    build/records/model/spec/values.csv $(COMPRESSION_CORNERS) || status=1; \
+	exit $$status
 
 # the band at tt and 2.4 V from -40 to 85 C, recorded in doc/records, outside ci
 TEMPERATURES := $(shell seq -s, -40 5 85)

@@ -21,7 +21,7 @@ rl rfout 0 50
 
 .control
 set num_threads=1
-foreach dbm -40 -30 -25 -22 -20 -18 -16
+foreach dbm -40 -30 -25 -22 -20 -18 -16 -14 -12 -10
   alterparam pin_dbm = $dbm
   reset
   tran 1p 6n 0 2p

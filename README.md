@@ -88,7 +88,7 @@ On a fresh machine with the PDK, ngspice and signoff installed:
 | main job: the seven main benches at tt | `make setup && make main` |
 | tests: the measurement package's cases | `make setup && make test` |
 
-`make ci` runs the tests, draws and extracts the core, and runs both configurations whole, as CI does through `.ci/run`. `make gds`, `make extract`, `make png` and `make returns` make the layout, the extracted netlist, the picture and cells/returns.sp. `make crossings`, `make compression` and `make temperature` run outside CI. `make temperature` runs the extracted macro at tt and 2.4 V from -40 to 85 C in 5 C steps over 22 to 26 GHz, and writes doc/records/temperature.csv and its plot. The record targets install matplotlib through the package's `records` extra. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
+`make ci` runs the tests, draws and extracts the core, and runs both configurations whole, as CI does through `.ci/run`. `make gds`, `make extract`, `make png` and `make returns` make the layout, the extracted netlist, the picture and cells/returns.sp. `make crossings`, `make compression` and `make temperature` run outside CI. `make temperature` runs the extracted macro at tt and 2.4 V from -40 to 85 C in 5 C steps over 22 to 26 GHz, and writes doc/records/temperature.csv and its plot. `make compression` sweeps a 24 GHz tone from -40 to -10 dBm at tt and ss_hot, runs the model bench at tt, and writes doc/records/compression.csv and its plot with the measured and the model's input P1dB. The record targets install matplotlib through the package's `records` extra. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
 
 ## Layout of the repository
 
@@ -97,7 +97,7 @@ On a fresh machine with the PDK, ngspice and signoff installed:
 | cells/ | one block a file: stage, bias, enable, core, haavi, coil and return models, the coil values (match.sp) and the generated return values (returns.sp) |
 | layout/ | the klayout.db scripts that draw the stage, the bias and the core, the return estimate and the layout picture |
 | benches/ | ngspice testbenches and their post scripts |
-| haavi/ | measurement package: raw files, two-port stability, noise figure, envelope settling |
+| haavi/ | measurement package: raw files, two-port stability, noise figure, envelope settling, compression point |
 | signoff/ | the locked limits, the macro's configuration (haavi.toml), the drawn core's (core.toml) and the pending list |
 | tests/ | pytest cases, with the decks they simulate in tests/cases/ |
 | doc/ | the design review, the notes on design failures, and the records of the sweep targets (records/) |
