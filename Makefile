@@ -83,5 +83,14 @@ temperature: records extract
 	$(VENV)/bin/python benches/record_temperature.py build/records/temperature $(TEMPERATURES) || status=1; \
 	exit $$status
 
+# an s2p file of the extracted macro at each corner, for an integrator's simulator, outside ci
+CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+touchstone: setup extract
+	@status=0; \
+	signoff sim signoff/haavi.toml sparam --corner $(CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/records/touchstone || status=1; \
+	$(VENV)/bin/python benches/touchstone.py build/records/touchstone $(CORNERS) build/touchstone || status=1; \
+	exit $$status
+
 pending:
 	@cat signoff/pending

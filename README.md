@@ -88,7 +88,7 @@ On a fresh machine with the PDK, ngspice and signoff installed:
 | main job: the seven main benches at tt | `make setup && make main` |
 | tests: the measurement package's cases | `make setup && make test` |
 
-`make ci` runs the tests, draws and extracts the core, and runs both configurations whole, as CI does through `.ci/run`. `make gds`, `make extract`, `make png` and `make returns` make the layout, the extracted netlist, the picture and cells/returns.sp. `make crossings`, `make compression` and `make temperature` run outside CI. `make temperature` runs the extracted macro at tt and 2.4 V from -40 to 85 C in 5 C steps over 22 to 26 GHz, and writes doc/records/temperature.csv and its plot. `make compression` sweeps a 24 GHz tone from -40 to -10 dBm at tt and ss_hot, runs the model bench at tt, and writes doc/records/compression.csv and its plot with the measured and the model's input P1dB. The record targets install matplotlib through the package's `records` extra. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
+`make ci` runs the tests, draws and extracts the core, and runs both configurations whole, as CI does through `.ci/run`. `make gds`, `make extract`, `make png` and `make returns` make the layout, the extracted netlist, the picture and cells/returns.sp. `make crossings`, `make compression`, `make temperature` and `make touchstone` run outside CI. `make temperature` runs the extracted macro at tt and 2.4 V from -40 to 85 C in 5 C steps over 22 to 26 GHz, and writes doc/records/temperature.csv and its plot. `make compression` sweeps a 24 GHz tone from -40 to -10 dBm at tt and ss_hot, runs the model bench at tt, and writes doc/records/compression.csv and its plot with the measured and the model's input P1dB. The record targets install matplotlib through the package's `records` extra. `make touchstone` writes an S2P file of the extracted macro from 1 to 60 GHz at each of the five corners to build/touchstone (haavi_tt.s2p and so on), port 1 at rfin and port 2 at rfout, for an integrator's simulator. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
 
 ## Layout of the repository
 
