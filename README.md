@@ -88,7 +88,16 @@ On a fresh machine with the PDK, ngspice and signoff installed:
 | main job: the seven main benches at tt | `make setup && make main` |
 | tests: the measurement package's cases | `make setup && make test` |
 
-`make ci` runs the tests, draws and extracts the core, and runs both configurations whole, as CI does through `.ci/run`. `make gds`, `make extract`, `make png` and `make returns` make the layout, the extracted netlist, the picture and cells/returns.sp. `make crossings`, `make compression`, `make temperature` and `make touchstone` run outside CI. `make temperature` runs the extracted macro at tt and 2.4 V from -40 to 85 C in 5 C steps over 22 to 26 GHz, and writes doc/records/temperature.csv and its plot. `make compression` sweeps a 24 GHz tone from -40 to -10 dBm at tt and ss_hot, runs the model bench at tt, and writes doc/records/compression.csv and its plot with the measured and the model's input P1dB. The record targets install matplotlib through the package's `records` extra. `make touchstone` writes an S2P file of the extracted macro from 1 to 60 GHz at each of the five corners to build/touchstone (haavi_tt.s2p and so on), port 1 at rfin and port 2 at rfout, for an integrator's simulator. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
+`make ci` runs the tests, draws and extracts the core, and runs both configurations whole, as CI does through `.ci/run`. `make gds`, `make extract`, `make png` and `make returns` make the layout, the extracted netlist, the picture and cells/returns.sp. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
+
+The sweep targets below run outside CI. The temperature, compression and touchstone targets run one signoff command at a time on `JOBS` cores (two unless set). The record targets install matplotlib through the package's `records` extra, and every file they write names its target.
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml | build/crossings/ |
+| `make temperature` | S-parameters and noise from 22 to 26 GHz at tt and 2.4 V, -40 to 85 C in 5 C steps | doc/records/temperature.csv and .png |
+| `make compression` | a 24 GHz tone from -40 to -10 dBm at tt and ss_hot, then the model bench at tt | doc/records/compression.csv and .png |
+| `make touchstone` | the sparam bench, 1 to 60 GHz, at the five corners | build/touchstone/haavi_CORNER.s2p (port 1 rfin, port 2 rfout) |
 
 ## Layout of the repository
 
