@@ -59,7 +59,7 @@ Each cell gives the schematic figure, then the extracted one. The schematic figu
 | Active supply current (mA) | <= 12 at tt | 9.75 / 10.01 | | | | |
 | Core S21 alone, ideal reference (dB) | >= 13 | / 24.98 | | | | |
 
-Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes now run at ss_hot alone, the slowest corner. The gap, line-settling, reference-cascode and enable rows are rows of the project's own configuration. The enable block is not drawn, so its figures are schematic in both columns. Over ten mismatch samples at tt on the extracted core, S21 spans 23.17 to 25.88 dB, the active current 9.01 to 10.89 mA and the line settling 91.5 to 95.1 ns. The stretch noise figure of 5 dB at tt is met on the extracted core (3.96 dB), and the stretch compression row has no model yet. The row on the model's agreement with the transistors stands in signoff/pending, as do the model, the datasheet, the model side of the base-feed fault, the logic fault (none applies) and the two sweep targets.
+Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes now run at ss_hot alone, the slowest corner. The gap, line-settling, reference-cascode and enable rows are rows of the project's own configuration. The enable block is not drawn, so its figures are schematic in both columns. Over ten mismatch samples at tt on the extracted core, S21 spans 23.17 to 25.88 dB, the active current 9.01 to 10.89 mA and the line settling 91.5 to 95.1 ns. The stretch noise figure of 5 dB at tt is met on the extracted core (3.96 dB), and the stretch compression row has no model yet. The row on the model's agreement with the transistors stands in signoff/pending, as do the model, the datasheet, the model side of the base-feed fault, the logic fault (none applies) and the record of the compression sweep, which waits for the model.
 
 signoff reports the macro rows as met on the schematic, because their decks also hold the enable block, which is listed as a schematic cell. The core in those decks is the extracted one, as run.sp in each run folder shows (the flat netlist of `make extract`, 239 devices and 1650 wiring capacitors), and cells.spice shows the extracted stage and bias for the stage and bias loop benches.
 
