@@ -9,7 +9,7 @@ JOBS ?= 2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup records test gds extract returns main signoff ci pending png crossings compression \
-	temperature touchstone
+	temperature touchstone figures
 
 setup: $(VENV)/.done
 
@@ -94,3 +94,8 @@ touchstone: setup extract
 
 pending:
 	@cat signoff/pending
+
+# datasheet table from the last whole run of each configuration
+VALUES := build/signoff/haavi/spec/values.csv build/signoff/core/spec/values.csv
+figures: setup
+	$(VENV)/bin/python doc/figures.py $(VALUES)

@@ -87,6 +87,7 @@ On a fresh machine with the PDK, ngspice and signoff installed:
 |---|---|
 | main job: the seven main benches at tt | `make setup && make main` |
 | tests: the measurement package's cases | `make setup && make test` |
+| figure table: doc/figures.rst from the last whole run of both configurations | `make figures` |
 
 `make ci` runs the tests, draws and extracts the core, and runs both configurations whole, as CI does through `.ci/run`. `make gds`, `make extract`, `make png` and `make returns` make the layout, the extracted netlist, the picture and cells/returns.sp. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
 
@@ -106,7 +107,7 @@ The sweep targets below run outside CI. The temperature, compression and touchst
 | cells/ | one block a file: stage, bias, enable, core, haavi, coil and return models, the coil values (match.sp) and the generated return values (returns.sp) |
 | layout/ | the klayout.db scripts that draw the stage, the bias and the core, the return estimate and the layout picture |
 | benches/ | ngspice testbenches and their post scripts |
-| haavi/ | measurement package: raw files, two-port stability, noise figure, envelope settling, compression point |
+| haavi/ | measurement package: raw files, two-port stability, noise figure, envelope settling, compression point, signoff's value tables |
 | signoff/ | the locked limits, the macro's configuration (haavi.toml), the drawn core's (core.toml) and the pending list |
 | tests/ | pytest cases, with the decks they simulate in tests/cases/ |
-| doc/ | the design review, the notes on design failures, and the records of the sweep targets (records/) |
+| doc/ | the design review, the notes on design failures, the records of the sweep targets (records/), and the datasheet figure table with its script |
