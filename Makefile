@@ -9,7 +9,7 @@ JOBS ?= 2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup records test gds extract returns main signoff ci pending png crossings compression \
-	temperature touchstone figures
+	temperature touchstone plots figures
 
 setup: $(VENV)/.done
 
@@ -94,6 +94,15 @@ touchstone: setup extract
 
 pending:
 	@cat signoff/pending
+
+# datasheet plots from their own runs of the macro benches, outside ci
+JOBS ?= 2
+CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+plots: records extract
+	@for bench in sparam noise; do \
+	    signoff sim signoff/haavi.toml $$bench --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/plots/$$bench || exit 1; done
+	signoff sim signoff/haavi.toml wake --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/plots/wake
+	$(VENV)/bin/python doc/plots.py
 
 # datasheet table from the last whole run of each configuration
 VALUES := build/signoff/haavi/spec/values.csv build/signoff/core/spec/values.csv

@@ -87,11 +87,12 @@ On a fresh machine with the PDK, ngspice and signoff installed:
 |---|---|
 | main job: the seven main benches at tt | `make setup && make main` |
 | tests: the measurement package's cases | `make setup && make test` |
+| plots: S-parameters, noise figure, stability and wake-up in doc/plots/, from their own runs outside CI | `make plots` |
 | figure table: doc/figures.rst from the last whole run of both configurations | `make figures` |
 
 `make ci` runs the tests, draws and extracts the core, and runs both configurations whole, as CI does through `.ci/run`. `make gds`, `make extract`, `make png` and `make returns` make the layout, the extracted netlist, the picture and cells/returns.sp. The measurement code is the `haavi` Python package (numpy, scipy, scikit-rf), which the benches' post scripts call.
 
-The sweep targets below run outside CI. The temperature, compression and touchstone targets run one signoff command at a time on `JOBS` cores (two unless set). The record targets install matplotlib through the package's `records` extra, and every file they write names its target.
+The sweep targets below run outside CI. The temperature, compression and touchstone targets run one signoff command at a time on `JOBS` cores (two unless set). The record targets and `make plots` install matplotlib through the package's `records` extra, and every file they write names its target.
 
 | Target | Runs | Writes |
 |---|---|---|
@@ -110,4 +111,4 @@ The sweep targets below run outside CI. The temperature, compression and touchst
 | haavi/ | measurement package: raw files, two-port stability, noise figure, envelope settling, compression point, signoff's value tables |
 | signoff/ | the locked limits, the macro's configuration (haavi.toml), the drawn core's (core.toml) and the pending list |
 | tests/ | pytest cases, with the decks they simulate in tests/cases/ |
-| doc/ | the design review, the notes on design failures, the records of the sweep targets (records/), and the datasheet figure table with its script |
+| doc/ | the design review, the notes on design failures, the records of the sweep targets (records/), the datasheet plots (plots/) and figure table with their scripts |
