@@ -54,8 +54,10 @@ def save(figure, name):
     figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
 
-    # a palette of 128 colors keeps each picture well under 100 kB
-    Image.open(buffer).convert("RGB").quantize(128).save(path, optimize=True)
+    # a 256-color palette keeps each picture well under 100 kB, and the octree method keeps
+    # the colors of thin limit lines that median cut merges into grey
+    image = Image.open(buffer).convert("RGB")
+    image.quantize(256, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
     print(f"{path}: {path.stat().st_size / 1024:.1f} kB")
 
 
