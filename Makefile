@@ -13,17 +13,17 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 setup: $(VENV)/.done
 
-$(VENV)/.done: pyproject.toml
+$(VENV)/.done: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e ".[test]"
+	$(VENV)/bin/pip install --quiet -c constraints.txt -e ".[test]"
 	touch $@
 
 # matplotlib for the record plots, kept out of the package's own dependencies
 records: $(VENV)/.records
 
 $(VENV)/.records: $(VENV)/.done
-	$(VENV)/bin/pip install --quiet -e ".[test,records]"
+	$(VENV)/bin/pip install --quiet -c constraints.txt -e ".[test,records]"
 	touch $@
 
 test: setup
@@ -96,8 +96,6 @@ pending:
 	@cat signoff/pending
 
 # datasheet plots from their own runs of the macro benches, outside ci
-JOBS ?= 2
-CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 plots: records extract
 	@for bench in sparam noise; do \
 	    signoff sim signoff/haavi.toml $$bench --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/plots/$$bench || exit 1; done

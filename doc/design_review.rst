@@ -54,7 +54,7 @@ Findings on the plan
      - Base currents across the filter and feed resistors move Q2's current from 0.45 to 1.63 times nominal over beta.
      - risks s21, function, model_s21
      - The filter resistor carries only the line driver's base current, and the loop helper has the same resistor in its base. The reference base is fed through a twin of the stage feeds (10 units), and the stage benches bias through lines that carry both stages.
-     - dcop ``stage1_q2_ratio`` and the like, Ic over N Iref at 2.5 V and 85 C (0.92 at ss to 1.01 at ff), stages ``k_min``. A bias deck at the five corners outside CI gave Ic(Q2) from 8.0 percent low (ss_hot) to 5.9 percent high (ff_cold).
+     - dcop ``stage1_q2_ratio`` and the like, Ic over N Iref at 2.5 V and 85 C (0.92 at ss to 1.01 at ff), stages ``k_min``. A bias deck at the five corners outside CI gave Ic(Q2) from 8.0 percent low (ss_hot) to 5.9 percent high (ff_cold). The model's stage decks bias both stages through one set of lines, and model_s21 holds within 0.001 dB.
    * - 9
      - 85 C. A low-density reference cannot mirror into Q2 without a fourteenth of the density in Q2 too.
      - blocks sign-off
@@ -174,7 +174,7 @@ Figures are extracted figures from ``signoff run signoff/haavi.toml`` on the dra
    * - R2
      - Input P1dB near -21 dBm at tt against the stretch row of -20 dBm.
      - No change made. Runs on the schematic outside CI (``make compression``, one change each in a scratch copy) gave at tt and ss_hot: unchanged -21.3 and -23.8 dBm; Q1 current up 25 percent -19.9 and -23.4 dBm at 10.9 mA; shunt feedback near 600 ohm -19.2 and -21.9 dBm (S21 22.1 dB); near 400 ohm -16.9 and -19.7 dBm, but S11 of -9.06 dB at ff_cold and NF of 5.72 dB at ss_hot; follower capacitor 0.2 pF -21.0 and -23.0 dBm; snubber near 200 ohm -21.2 and -23.3 dBm. Stage 2's follower runs out of emitter swing first. No single change reaches -20 dBm at both corners with the match and noise held. On the extracted core at tt the same deck gives -21.8 dBm (one run outside CI).
-     - stretch row ip1db, which waits for the model; the compression record on the extracted macro
+     - stretch row ip1db (model, -25.1 dBm at ss_cold to -14.6 dBm at ff_hot, missed), and the compression record on the extracted macro (measured -21.78 dBm at tt and -24.57 dBm at ss_hot, the model 0.8 and 1.1 dB above)
    * - R3
      - The wake had no mismatch run.
      - A tone-free line-settling bench prints the time for vb1 and vb2 to stay within 1 mV and the error at the end of the pulse.
@@ -197,8 +197,8 @@ Figures are extracted figures from ``signoff run signoff/haavi.toml`` on the dra
      - stage_k (at least 1.196 at the corners), and the doubled-inductance run below
    * - R8
      - The stage bench carried its own copies of the coils and Cout.
-     - The coil values and Cout are defined once in cells/match.sp, and the return models in cells/returns.sp, both included by the macro and the stage benches. The model's share (the core-level capacitance on in, ld1, ld2 and out) comes with the model.
-     - stages and sparam decks
+     - The coil values and Cout are defined once in cells/match.sp, and the return models in cells/returns.sp, both included by the macro, the stage benches and the model's decks. The model reads the capacitance on in, ld1, ld2 and out from the extracted core and subtracts what the extracted stage already holds on its ports: 0 fF on in, 0.74 fF on ld1, 3.40 fF on ld2, 9.54 fF on out, and 2.56 fF from ld2 to out across Cout.
+     - model ``wiring_*_ff``, and row model_s21 (at most 0.001 dB at the five corners)
    * - R9
      - Merging the off-gap wakes saves nothing.
      - Each wake deck stops 230 ns after its edge.
@@ -215,3 +215,93 @@ Crossings
 ---------
 
 Each block's shortest bench ran once outside CI at the crossings of benches/crossings.toml (``make crossings``): slow at -40 C and at 85 C with 2.5 V, fast at 85 C and at -40 C with 2.3 V, and slow devices with fast passives and the HBT at wcs (2.3 V, -40 C) and the reverse (2.5 V, 85 C). On the schematic the first form of the vcr shift found no loop gain in bias_loop at ss, 85 C and 2.5 V (and at ss_hot), which led to the fix of R1. On the extracted core with the present bias every row holds at every crossing. The least margins were S21 22.74 dB, S11 -11.9 dB, K 2.64, abs(delta) 0.935, stage K 1.149 (slow passives with a fast HBT), NF 5.11 dB, bias loop phase margin 54.3 deg, line settling 123.4 ns, reference cascode Vce 0.45 V, the enable clamps released within 1.32 ns, and a greatest Vce of 1.488 V at ss, -40 C and 2.5 V, the crossing's own conditions. No case was made a row.
+
+The model against the extracted macro
+-------------------------------------
+
+The model bench (``benches/model.py``, a command bench over the stage, bias and enable blocks) simulates at each corner the two bare stages as two-ports with their bias lines carrying both stages, their noise against six source impedances at 24 GHz, one stage's gain compression from a settled start at six powers, and the bias lines settling after en rises. ``haavi.model`` cascades Lg, the core-level wiring on in, both stages, the load coils with the wiring on ld1 and ld2, Cout and the wiring on out (scikit-rf), combines the noise by Friis with each block taken at the source impedance that the blocks before it present, and applies a cubic per stage to its own input amplitude. The extracted macro's S-parameters are then simulated in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - S21 at 24 GHz, model (dB)
+     - 24.835
+     - 26.836
+     - 22.724
+     - 23.082
+     - 27.169
+   * - model_s21, abs(model - extracted) (dB)
+     - 0.001
+     - 0.001
+     - 0.000
+     - 0.001
+     - 0.001
+   * - NF at 24 GHz, model (dB)
+     - 3.956
+     - 3.544
+     - 5.165
+     - 4.290
+     - 2.819
+   * - 1 dB band, model (GHz)
+     - 20.97 to 30.11
+     - 20.80 to 28.55
+     - 21.01 to 26.82
+     - 20.82 to 32.00
+     - 19.68 to 34.23
+   * - 3 dB band, model (GHz)
+     - 17.49 to 32.25
+     - 17.38 to 30.72
+     - 18.19 to 28.76
+     - 17.28 to 34.21
+     - 15.88 to 36.78
+   * - input P1dB, model (dBm)
+     - -20.96
+     - -25.10
+     - -23.46
+     - -14.55
+     - -19.19
+   * - line settling, model (ns)
+     - 93.82
+     - 112.51
+     - 108.76
+     - 81.55
+     - 75.04
+
+The band edges of the extracted macro agree with the model's within 8 MHz, and the macro's noise bench gives the model's NF within 0.001 dB. The linear agreement is that of exact two-port theory, so what it shows is that the blocks, their bias and the wiring added by the model are the macro's own.
+
+The compression term is the weak part. One stage is driven from 50 ohm with the second stage's load, so its cubic misses the source impedance that the first stage presents (about 30 + j48 ohm at 24 GHz) and the first stage's own 0.15 dB. Against ``make compression`` on the extracted macro the model reads 0.8 dB high at tt (-20.96 against -21.78 dBm) and 1.1 dB high at ss_hot (-23.46 against -24.57 dBm). At ff_hot the stage expands before it compresses and reaches only 0.34 dB at the highest power, so the model's -14.6 dBm there is an extrapolation. A stepped sweep in one transient read up to 0.15 dB less compression than settled starts, because the bias drifts with the drive, so the model takes settled starts as the macro's record does. The wake term takes the error of each line at the end of the quick-charge pulse from an exponential fitted from 10 ns after the pulse, with its own time constant (35 ns on vb2, 53 ns on vb1 at tt), and agrees with the settle bench within 0.6 ns at tt (93.8 against 93.2 ns).
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 34 32
+
+   * - Fault
+     - Where
+     - What it does
+     - Caught by
+   * - base_feeds_swapped
+     - circuit and layout
+     - Q1's base is fed from vb2 and Q2's from vb1 in the stage schematic and the drawn stage alike, so LVS still matches.
+     - idd_on (29.8 mA at tt). The model moves with it: at tt the model's S21 rises from 24.84 to 29.16 dB and its NF from 3.96 to 5.55 dB, and at ss_hot its NF reaches 7.08 dB, which fails the project's row model_nf (fault base_feeds_swapped_model). The model still agrees with the faulty macro within 0.003 dB, as it should.
+   * - one_shot_rc_tenth
+     - circuit
+     - The one-shot resistor is cut to a tenth, so the quick-charge pulse ends before the lines are charged.
+     - line_settle (225 to 342 ns over the corners)
+   * - reference_emitter
+     - layout
+     - A reference unit is drawn with another emitter length than its schematic.
+     - lvs of the core's configuration
+   * - logic
+     - none
+     - Haavi has no clocked or synthesisable logic. The enable block is a level translator with a one-shot of devices, simulated in every macro deck, so no logic bench, flow or logic fault applies.
+     - nothing to catch
