@@ -304,9 +304,10 @@ def fit_decay(t, v, t_start: float) -> tuple[float, float, float]:
     def decay(time, final, error, tau):
         return final + error * np.exp(-(time - t_start) / tau)
 
+    # a line that has already settled leaves only noise to fit, which an unbounded fit
+    # can answer with a negative time constant, so tau is held between 1 % and 10 spans
     span = t[-1] - t[0]
     guess = (v[-1], v[0] - v[-1], span / 4)
-    (final, error, tau), _ = curve_fit(decay, t, v, p0=guess, maxfev=20000)
-    if tau <= 0:
-        raise ValueError(f"fitted time constant {tau:.4g} s is not positive")
+    bounds = ([-np.inf, -np.inf, span / 100], [np.inf, np.inf, 10 * span])
+    (final, error, tau), _ = curve_fit(decay, t, v, p0=guess, bounds=bounds, max_nfev=20000)
     return float(final), float(error), float(tau)

@@ -159,3 +159,11 @@ def test_decay_fit_recovers_its_terms():
     assert final == pytest.approx(0.9, abs=1e-9)
     assert error == pytest.approx(-4e-3, rel=1e-6)
     assert tau == pytest.approx(34e-9, rel=1e-6)
+
+
+def test_decay_fit_of_a_settled_line_gives_a_small_error():
+    t = np.linspace(50e-9, 200e-9, 400)
+    v = 0.9632 + 2e-5 * np.sin(t / 7e-9)
+    final, error, tau = model.fit_decay(t, v, 40e-9)
+    assert tau > 0
+    assert model.first_order_settle(40e-9, error, tau, 1e-3) < 60e-9
