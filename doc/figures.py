@@ -31,6 +31,9 @@ netlist column tells what was simulated:
      - Every cell of the deck is simulated from its extracted layout.
    * - schematic
      - At least one cell of the deck is simulated from its schematic.
+   * - model
+     - A figure of the Python model, built at the same corner from runs of the extracted stage and
+       bias with the enable block from its schematic. model_s21 compares it with the extracted core.
 """
 
 
@@ -64,6 +67,8 @@ def includes_core(deck: Path, seen: set[Path]) -> bool:
 
 def netlist(spec: dict, benches: dict, signoff_netlist: str) -> str:
     bench = benches.get(spec["figure"].split(".")[0], {})
+    if "command" in bench:
+        return "model"
     if "deck" in bench and includes_core(Path(bench["deck"]), set()):
         return "extracted core"
     if signoff_netlist in ("layout", "configured"):
