@@ -268,15 +268,15 @@ The model bench (``benches/model.py``, a command bench over the stage, bias and 
      - -14.55
      - -19.19
    * - line settling, model (ns)
-     - 93.82
-     - 112.51
-     - 108.76
-     - 81.55
+     - 93.83
+     - 112.50
+     - 108.75
+     - 81.56
      - 75.04
 
 The band edges of the extracted macro agree with the model's within 8 MHz, and the macro's noise bench gives the model's NF within 0.001 dB. The linear agreement is that of exact two-port theory, so what it shows is that the blocks, their bias and the wiring added by the model are the macro's own.
 
-The compression term is the weak part. One stage is driven from 50 ohm with the second stage's load, so its cubic misses the source impedance that the first stage presents (about 30 + j48 ohm at 24 GHz) and the first stage's own 0.15 dB. Against ``make compression`` on the extracted macro the model reads 0.8 dB high at tt (-20.96 against -21.78 dBm) and 1.1 dB high at ss_hot (-23.46 against -24.57 dBm). At ff_hot the stage expands before it compresses and reaches only 0.34 dB at the highest power, so the model's -14.6 dBm there is an extrapolation. A stepped sweep in one transient read up to 0.15 dB less compression than settled starts, because the bias drifts with the drive, so the model takes settled starts as the macro's record does. The wake term takes the error of each line at the end of the quick-charge pulse from an exponential fitted from 10 ns after the pulse, with its own time constant (35 ns on vb2, 53 ns on vb1 at tt), and agrees with the settle bench within 0.6 ns at tt (93.8 against 93.2 ns).
+The compression term is the weak part. One stage is driven from 50 ohm with the second stage's load, so its cubic misses the source impedance that the first stage presents (about 30 + j48 ohm at 24 GHz) and the first stage's own 0.15 dB. Against ``make compression`` on the extracted macro the model reads 0.8 dB high at tt (-20.96 against -21.78 dBm) and 1.1 dB high at ss_hot (-23.46 against -24.57 dBm). At ff_hot the stage expands before it compresses and reaches only 0.34 dB at the highest power, so the model's -14.6 dBm there is an extrapolation. A stepped sweep in one transient read up to 0.15 dB less compression than settled starts, because the bias drifts with the drive, so the model takes settled starts as the macro's record does. The wake term takes the error of each line at the end of the quick-charge pulse from an exponential fitted from 10 ns after the pulse, with its own time constant (35 ns on vb2, 53 ns on vb1 at tt), and agrees with the settle bench within 1 ns at every corner (93.8 against 93.5 ns at tt). The fit holds its time constant between 1 percent and 10 times the fitted span, because a line that has already settled leaves only noise to fit, and under the planted base-feed swap an unbounded fit at ff_cold returned a negative time constant and stopped the model.
 
 Planted faults
 --------------

@@ -35,7 +35,7 @@ The enable block translates en to the vdd domain with a current-limited hv nmos 
 
 ## Results
 
-Each cell gives the schematic figure, then the extracted one. The schematic figures are those of the first circuit (transistors with estimated wire loads, before the reference cascode change and the coil retune), from the clean-clone `.ci/run` of the README's previous revision, which ended SIGNOFF OPEN. The extracted figures come from the `signoff run signoff/haavi.toml` of one `.ci/run` on a clean clone of the design as committed alongside this table (2026-12-23, empty HOME, 8 cores, 519 s wall, 50.4 CPU-minutes of user plus sys as `time` prints them, 50m5.7s and 0m18.8s), with every macro deck simulating the flat extracted core, and the stage and bias benches the extracted stage and bias, which ended SIGNOFF OPEN with model_s21 alone open. The limits are those of the specification. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the dcop rows at 2.5 V and 85 C run every process there.
+Each cell gives the schematic figure, then the extracted one. The schematic figures are those of the first circuit (transistors with estimated wire loads, before the reference cascode change and the coil retune), from the clean-clone `.ci/run` of an earlier revision. The extracted figures come from the whole `make signoff` run on commit 8aceb55 (2026-12-23), in which signoff/core.toml and signoff/haavi.toml both ended SIGNOFF PASS, with every macro deck simulating the flat extracted core and the stage and bias benches the extracted stage and bias. The model figures come from the model bench of the same run. The limits are those of the specification. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the dcop rows at 2.5 V and 85 C run every process there. The datasheet (doc/datasheet.rst) gives every figure with its mark, and doc/figures.rst the whole table of that run.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -58,8 +58,12 @@ Each cell gives the schematic figure, then the extracted one. The schematic figu
 | Power-down supply current (uA) | <= 2 at ff_hot | | | | 0.90 / 0.94 | |
 | Active supply current (mA) | <= 12 at tt | 9.75 / 10.01 | | | | |
 | Core S21 alone, ideal reference (dB) | >= 13 | / 24.98 | | | | |
+| Model S21 at 24 GHz, against the extracted macro (dB) | <= 0.5 | 0.001 | 0.001 | 0.000 | 0.001 | 0.001 |
+| Model NF at 24 GHz (dB) | project, <= 6.0 | 3.956 | 3.544 | 5.165 | 4.290 | 2.819 |
+| Model line settling (ns) | project, <= 200 | 93.83 | 112.50 | 108.75 | 81.56 | 75.04 |
+| Model input P1dB at 24 GHz (dBm) | stretch, >= -20 | -20.96 | -25.10 | -23.46 | -14.55 | -19.19 |
 
-Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes now run at ss_hot alone, the slowest corner. The gap, line-settling, reference-cascode and enable rows are rows of the project's own configuration. The enable block is not drawn, so its figures are schematic in both columns. Over ten mismatch samples at tt on the extracted core, S21 spans 23.17 to 25.88 dB, the active current 9.01 to 10.89 mA and the line settling 91.5 to 95.1 ns. The stretch noise figure of 5 dB at tt is met on the extracted core (3.96 dB), and the stretch compression row has no model yet. The row on the model's agreement with the transistors stands in signoff/pending, as do the model, the datasheet, the model side of the base-feed fault, the logic fault (none applies) and the record of the compression sweep, which waits for the model.
+Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes run at ss_hot alone, the slowest corner. The gap, line-settling, reference-cascode, enable and model NF and settling rows are rows of the project's own configuration. The enable block is not drawn, so its figures are schematic in both columns. Over ten mismatch samples at tt on the extracted core, S21 spans 23.17 to 25.88 dB, the active current 9.01 to 10.89 mA and the line settling 91.5 to 95.1 ns. The stretch noise figure of 5 dB at tt is met on the extracted core (3.96 dB). The stretch compression row is missed: the model gives -25.1 dBm at ss_cold and -20.96 dBm at tt, and `make compression` measures -21.78 dBm at tt and -24.57 dBm at ss_hot on the extracted macro. signoff/pending lists it with its figure, and the design review gives the reason for the compression decision.
 
 signoff reports the macro rows as met on the schematic, because their decks also hold the enable block, which is listed as a schematic cell. The core in those decks is the extracted one, as run.sp in each run folder shows (the flat netlist of `make extract`, 239 devices and 1650 wiring capacitors), and cells.spice shows the extracted stage and bias for the stage and bias loop benches.
 
@@ -108,7 +112,7 @@ The sweep targets below run outside CI. The temperature, compression and touchst
 | cells/ | one block a file: stage, bias, enable, core, haavi, coil and return models, the coil values (match.sp) and the generated return values (returns.sp) |
 | layout/ | the klayout.db scripts that draw the stage, the bias and the core, the return estimate and the layout picture |
 | benches/ | ngspice testbenches and their post scripts |
-| haavi/ | measurement package: raw files, two-port stability, noise figure, envelope settling, compression point, signoff's value tables |
+| haavi/ | the model of the macro (model.py, with the core wiring reader wiring.py) and the measurement package: raw files, two-port stability, noise figure, envelope settling, compression point, signoff's value tables |
 | signoff/ | the locked limits, the macro's configuration (haavi.toml), the drawn core's (core.toml) and the pending list |
 | tests/ | pytest cases, with the decks they simulate in tests/cases/ |
 | doc/ | the design review, the notes on design failures, the records of the sweep targets (records/), the datasheet plots (plots/) and figure table with their scripts |
