@@ -182,7 +182,7 @@ Figures are extracted figures from ``signoff run signoff/haavi.toml`` on the dra
    * - R4
      - CI took 132 CPU-minutes, 85 percent in the wake decks.
      - Wake decks at a 4 ps largest step (2 against 4 ps on the schematic: tt 42.40 against 42.57 ns and 24.47 against 24.51 dB, ff_cold 29.34 against 29.40 ns and 26.67 against 26.71 dB, half the CPU time), each stopping 230 ns after its last en edge. The supply deck ramps vdd at a 1 ns step and wakes in a second 300 ns transient (105 to 18 CPU seconds at tt on the schematic). The one-shot fault reruns the settling row. The gap wakes run at ss_hot, their slowest corner.
-     - the clean-clone ``.ci/run`` with the extracted core: 519 s wall and 50.4 CPU-minutes on 8 cores
+     - the clean-clone ``.ci/run`` with the extracted core: 519 s wall and 50.4 CPU-minutes on 8 cores, and 854 s and 76.7 CPU-minutes once the model bench and its fault were added (commit 84a6e08), against 90 allowed
    * - R5
      - abs(delta) peaks at 1 GHz, the thinnest stability margin.
      - None needed. sparam prints ``delta_at_f_ghz``, still 1 GHz on the extracted core, with 0.935 at ff_cold.
