@@ -10,7 +10,7 @@ from haavi.envelope import envelope
 from haavi.noise import nf_db, noise_factor_from_input
 from haavi.rawfile import read_raw
 from haavi.runlog import check_operating_points
-from haavi.settling import crossings
+from haavi.settling import quick_charge_end, wake_edge
 from haavi.twoport import db20, sparams_from_raw
 from haavi.wiring import capacitors, core_wiring, spice_value
 
@@ -69,12 +69,7 @@ def raw(name: str):
 
 
 def two_port(plot, first: int, second: int):
-    freq = plot["frequency"].real
-    s = np.empty((freq.size, 2, 2), dtype=complex)
-    for row, i in enumerate((first, second)):
-        for column, j in enumerate((first, second)):
-            s[:, row, column] = plot[f"s_{i}_{j}"]
-    return model.from_s(freq, s)
+    return model.from_s(*sparams_from_raw(plot, (first, second)))
 
 
 def coils() -> model.Coils:
@@ -145,22 +140,16 @@ def stage_cubic() -> tuple[float, float]:
 def wake_term() -> float:
     plot = raw("settle.raw")
     time = plot["time"].real
-    en = plot["v(en)"].real
-    rising = crossings(time, en, 0.5 * en.max(), True)
-    if not rising:
-        raise SystemExit("en never rises in the settle run")
-    edge = rising[-1]
-    falling = [t for t in crossings(time, plot["v(qc)"].real, 0.5 * VDD, False) if t > edge]
-    if not falling:
-        raise SystemExit("no quick-charge pulse after the en edge")
-    pulse = falling[0] - edge
+    edge = wake_edge(time, plot["v(en)"].real)
+    pulse_end = quick_charge_end(time, plot["v(qc)"].real, VDD, edge)
+    pulse = pulse_end - edge
     print(f"qc_pulse_ns = {1e9 * pulse:.2f}")
 
     settle = []
     for line in ("vb1", "vb2"):
         trace = plot[f"v({line})"].real
-        window = time >= falling[0] + FIT_DELAY
-        final, error, tau = model.fit_decay(time[window], trace[window], falling[0])
+        window = time >= pulse_end + FIT_DELAY
+        final, error, tau = model.fit_decay(time[window], trace[window], pulse_end)
         settle.append(model.first_order_settle(pulse, error, tau, SETTLE_TOLERANCE))
         print(f"{line}_error_mv = {1e3 * abs(error):.3f}")
         print(f"{line}_tau_ns = {1e9 * tau:.2f}")

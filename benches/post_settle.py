@@ -3,7 +3,7 @@ import os
 import numpy as np
 
 from haavi.rawfile import read_raw
-from haavi.settling import crossings, line_settle_time
+from haavi.settling import line_settle_time, quick_charge_end, wake_edge
 
 LINES = ("vb1", "vb2")
 TOLERANCE = 1e-3
@@ -13,24 +13,18 @@ plot = read_raw(os.path.join(run_dir, "settle.raw"))[-1]
 time = plot["time"].real
 vdd = float(os.environ["SIGNOFF_VDD"])
 
-en = plot["v(en)"].real
-rising = crossings(time, en, 0.5 * en.max(), True)
-if not rising:
-    raise SystemExit("en never rises")
-edge = rising[-1]
+edge = wake_edge(time, plot["v(en)"].real)
 
 traces = {line: plot[f"v(xdut.{line})"].real for line in LINES}
 settle = max(line_settle_time(time, traces[line], edge, TOLERANCE) for line in LINES)
 print(f"settle_ns = {1e9 * settle:.2f}")
 
 # lines at the end of the quick-charge pulse against their final value
-falling = [t for t in crossings(time, plot["v(xdut.qc)"].real, 0.5 * vdd, False) if t > edge]
-if not falling:
-    raise SystemExit("no quick-charge pulse after the en edge")
-print(f"qc_pulse_ns = {1e9 * (falling[0] - edge):.2f}")
+pulse_end = quick_charge_end(time, plot["v(xdut.qc)"].real, vdd, edge)
+print(f"qc_pulse_ns = {1e9 * (pulse_end - edge):.2f}")
 for line in LINES:
     trace = traces[line]
-    at_end = np.interp(falling[0], time, trace)
+    at_end = np.interp(pulse_end, time, trace)
     print(f"{line}_error_mv = {1e3 * abs(at_end - trace[-1]):.3f}")
 
 # drift over the last 100 ns shows whether the final value is final

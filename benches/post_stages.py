@@ -1,21 +1,15 @@
 import os
 
-import numpy as np
-
 from haavi.rawfile import read_raw
-from haavi.twoport import band_worst, db20, rollett
+from haavi.twoport import band_worst, db20, rollett, sparams_from_raw
 from haavi.worst import worst
 
 run_dir = os.environ.get("SIGNOFF_DIR", ".")
 plot = read_raw(os.path.join(run_dir, "stages.raw"))[-1]
-freq = plot["frequency"].real
 
 k_least = []
-for stage, (a, b) in enumerate(((1, 2), (3, 4)), start=1):
-    s = np.empty((freq.size, 2, 2), dtype=complex)
-    for row, i in enumerate((a, b)):
-        for column, j in enumerate((a, b)):
-            s[:, row, column] = plot[f"s_{i}_{j}"]
+for stage, ports in enumerate(((1, 2), (3, 4)), start=1):
+    freq, s = sparams_from_raw(plot, ports)
     k, delta = rollett(s)
     k_least.append(band_worst(freq, k, 1e9, 60e9, "min"))
     print(f"k_min_stage{stage} = {k_least[-1]:.4f}")

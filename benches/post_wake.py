@@ -4,7 +4,7 @@ import numpy as np
 
 from haavi.envelope import envelope, settle_time, tone_gain_db
 from haavi.rawfile import read_raw
-from haavi.settling import crossings
+from haavi.settling import quick_charge_end, wake_edge
 
 TONE = 24e9
 SETTLED = 20e-9
@@ -16,11 +16,7 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 
 
 # the wake edge is the last rising edge of en
-en = plot["v(en)"].real
-rising = crossings(time, en, 0.5 * en.max(), True)
-if not rising:
-    raise SystemExit("en never rises")
-edge = rising[-1]
+edge = wake_edge(time, plot["v(en)"].real)
 
 window = time >= edge - 1e-9
 t_env, out = envelope(time[window], plot["v(rfout)"].real[window], TONE)
@@ -32,11 +28,9 @@ available = 0.5 * src[t_src >= t_src[-1] - SETTLED].mean()
 print(f"gain_db = {float(tone_gain_db(out[tail].mean(), available)):.3f}")
 
 # lines at the end of the quick-charge pulse against their final value
-falling = [t for t in crossings(time, plot["v(xdut.qc)"].real, 0.5 * vdd, False) if t > edge]
-if not falling:
-    raise SystemExit("no quick-charge pulse after the wake edge")
-print(f"qc_pulse_ns = {1e9 * (falling[0] - edge):.2f}")
-at_end = np.searchsorted(time, falling[0])
+pulse_end = quick_charge_end(time, plot["v(xdut.qc)"].real, vdd, edge)
+print(f"qc_pulse_ns = {1e9 * (pulse_end - edge):.2f}")
+at_end = np.searchsorted(time, pulse_end)
 for line in ("vb1", "vb2"):
     trace = plot[f"v(xdut.{line})"].real
     print(f"{line}_error_mv = {1e3 * abs(trace[at_end] - trace[-1]):.3f}")

@@ -11,6 +11,22 @@ def crossings(t, v, level: float, rising: bool) -> list[float]:
             for i in edges if above[i + 1] == rising]
 
 
+def wake_edge(t, en) -> float:
+    """The last rising edge of en, at half its swing."""
+    rising = crossings(t, en, 0.5 * np.max(en), True)
+    if not rising:
+        raise ValueError("en never rises")
+    return rising[-1]
+
+
+def quick_charge_end(t, qc, vdd: float, edge: float) -> float:
+    """The first fall of qc through half the supply after the en edge."""
+    falling = [time for time in crossings(t, qc, 0.5 * vdd, False) if time > edge]
+    if not falling:
+        raise ValueError("no quick-charge pulse after the en edge")
+    return falling[0]
+
+
 def line_settle_time(t, v, t_start: float, tolerance: float,
                      final: float | None = None) -> float:
     """Time after t_start until v comes and stays within tolerance of its final value.

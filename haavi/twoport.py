@@ -5,15 +5,15 @@ from .rawfile import Plot
 from .worst import worst as pick_worst
 
 
-def sparams_from_raw(plot: Plot) -> tuple[np.ndarray, np.ndarray]:
-    """Frequency and S matrix of shape (N, 2, 2) from an ngspice .sp plot."""
+def sparams_from_raw(plot: Plot, ports: tuple[int, int] = (1, 2)) -> tuple[np.ndarray, np.ndarray]:
+    """Frequency and S matrix of shape (N, 2, 2) between two ports of an ngspice .sp plot."""
     if not plot.complex:
         raise ValueError(f"plot {plot.name!r} is real and cannot hold S-parameters")
     freq = plot["frequency"].real
     s = np.empty((freq.size, 2, 2), dtype=complex)
-    for row in range(2):
-        for column in range(2):
-            s[:, row, column] = plot[f"s_{row + 1}_{column + 1}"]
+    for row, i in enumerate(ports):
+        for column, j in enumerate(ports):
+            s[:, row, column] = plot[f"s_{i}_{j}"]
     return freq, s
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from haavi.settling import crossings, line_settle_time
+from haavi.settling import crossings, line_settle_time, quick_charge_end, wake_edge
 
 
 def test_crossings_interpolate_and_keep_direction():
@@ -31,3 +31,19 @@ def test_record_that_ends_outside_the_band():
     v[-1] = 1.0
     with pytest.raises(ValueError):
         line_settle_time(t, v, 0.0, 1e-3, final=0.0)
+
+
+def test_wake_edge_is_the_last_rising_edge():
+    t = np.linspace(0, 100e-9, 1001)
+    en = np.where((t > 10e-9) & (t < 20e-9) | (t > 50e-9), 1.2, 0.0)
+    assert wake_edge(t, en) == pytest.approx(50e-9, abs=0.2e-9)
+    with pytest.raises(ValueError):
+        wake_edge(t, np.zeros_like(t))
+
+
+def test_quick_charge_end_after_the_edge():
+    t = np.linspace(0, 100e-9, 1001)
+    qc = np.where((t > 5e-9) & (t < 8e-9) | (t > 50e-9) & (t < 80e-9), 2.4, 0.0)
+    assert quick_charge_end(t, qc, 2.4, 50e-9) == pytest.approx(80e-9, abs=0.2e-9)
+    with pytest.raises(ValueError):
+        quick_charge_end(t, qc, 2.4, 85e-9)

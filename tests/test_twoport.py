@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haavi.rawfile import read_raw
+from haavi.rawfile import Plot, read_raw
 from haavi.twoport import band_worst, db20, rollett, sparams_from_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -95,3 +95,14 @@ def test_band_worst_rejects_empty_or_reversed_band():
 def test_db20():
     assert db20(10.0) == pytest.approx(20.0)
     assert db20(-0.5j) == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_two_ports_of_a_four_port_plot():
+    freq = np.array([1e9, 2e9])
+    data = {"frequency": freq.astype(complex)}
+    for i in range(1, 5):
+        for j in range(1, 5):
+            data[f"s_{i}_{j}"] = np.full(2, 10 * i + j, dtype=complex)
+    plot = Plot("t", "sp", True, list(data), data)
+    _, s = sparams_from_raw(plot, (3, 4))
+    assert s[0].real.tolist() == [[33, 34], [43, 44]]
