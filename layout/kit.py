@@ -1,12 +1,24 @@
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(KLAYOUT, "python"),
                 os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temp
+# folder and deletes them once loaded, so two layout runs at once delete each other's
+# files. Each run loads the library from a temp folder of its own.
+_pycell_temp = tempfile.mkdtemp(prefix="pycell-")
+tempfile.tempdir = _pycell_temp
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_pycell_temp, ignore_errors=True)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
