@@ -8,9 +8,11 @@ Haavi DC operating points, active and power-down
 vsup vdd 0 {vdd}
 ven enp 0 {vlogic}
 ren enp en 1k
+vstep stepp 0 0
+rstep stepp gstep 1k
 biref vdd irefm i=20u*tanh(max(v(vdd)-v(irefm),0)/0.1)
 viref irefm iref 0
-xdut rfin rfout en iref vdd 0 haavi
+xdut rfin rfout en gstep iref vdd 0 haavi
 rs rfin 0 50
 rl rfout 0 50
 

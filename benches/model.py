@@ -44,15 +44,24 @@ def spiceinit() -> None:
     (RUN_DIR / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(name: str, deck: Path) -> None:
-    """Run one deck with the corner's header and the listed blocks, in the run folder."""
-    title, *body = deck.read_text().splitlines()
-    lines = [title, f".include {HEADER}", f".include {NETLIST}"]
+def expanded(body: list[str]) -> list[str]:
+    """Deck lines with project paths made absolute and the benches' shared bodies (.inc) inlined."""
+    lines = []
     for line in body:
         words = line.split()
         if words and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            if words[1].endswith(".inc"):
+                lines += expanded((ROOT / words[1]).read_text().splitlines())
+                continue
             line = f".include {ROOT / words[1]}"
         lines.append(line)
+    return lines
+
+
+def simulate(name: str, deck: Path) -> None:
+    """Run one deck with the corner's header and the listed blocks, in the run folder."""
+    title, *body = deck.read_text().splitlines()
+    lines = [title, f".include {HEADER}", f".include {NETLIST}"] + expanded(body)
     (RUN_DIR / f"{name}.sp").write_text("\n".join(lines) + "\n")
 
     log = RUN_DIR / f"{name}.log"

@@ -8,8 +8,10 @@ Haavi bias line settling after a rising en, from a settled off state, no tone
 vsup vdd 0 {vdd}
 ven enp 0 pwl(0 0 5n 0 5.1n {vlogic})
 ren enp en 1k
+vstep stepp 0 0
+rstep stepp gstep 1k
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
-xdut rfin rfout en iref vdd 0 haavi
+xdut rfin rfout en gstep iref vdd 0 haavi
 rs rfin 0 50
 rl rfout 0 50
 

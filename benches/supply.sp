@@ -9,8 +9,10 @@ Haavi supply current, off and on, and power-up with en low
 vsup vdd 0 dc {vdd} pwl(0 {(1-ramp)*vdd} 1u {vdd})
 ven enp 0 dc {en_on*vlogic} pwl(0 0 {wake} 0 {wake+0.1n} {vlogic})
 ren enp en 1k
+vstep stepp 0 0
+rstep stepp gstep 1k
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
-xdut rfin rfout en iref vdd 0 haavi
+xdut rfin rfout en gstep iref vdd 0 haavi
 rs rfin 0 50
 rl rfout 0 50
 

@@ -7,11 +7,12 @@ Haavi S-parameters and noise figure, 22 to 26 GHz, at one temperature
 
 vsup vdd 0 {vdd}
 ven enp 0 {vlogic}
+vstep gstep 0 0
 
 * copy s: between the two ports
 rens enp ens 1k
 birefs vdd irefs i=20u*tanh(max(v(vdd)-v(irefs),0)/0.1)
-xs rfins rfouts ens irefs vdd 0 haavi
+xs rfins rfouts ens gstep irefs vdd 0 haavi
 v1 rfins 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfouts 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -19,7 +20,7 @@ v2 rfouts 0 dc 0 ac 0 portnum 2 z0 50
 * because ngspice 45 adds a resistor's temp= to tnom
 renn enp enn 1k
 birefn vdd irefn i=20u*tanh(max(v(vdd)-v(irefn),0)/0.1)
-xn rfinn rfoutn enn irefn vdd 0 haavi
+xn rfinn rfoutn enn gstep irefn vdd 0 haavi
 vs src 0 dc 0 ac 1
 rs src rfinn 50 noisy=0
 rl rfoutn 0 50 noisy=0

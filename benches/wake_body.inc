@@ -6,8 +6,10 @@
 .include cells/haavi.sp
 
 ren enp en 1k
+vstep stepp 0 0
+rstep stepp gstep 1k
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
-xdut rfin rfout en iref vdd 0 haavi
+xdut rfin rfout en gstep iref vdd 0 haavi
 
 * -40 dbm available from a 50 ohm source
 vtone src 0 sin(0 6.3246m 24e9)

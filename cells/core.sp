@@ -1,8 +1,8 @@
-.subckt core in ld1 ld2 out irefi vb1r vb1 vb2r vb2 pd pdb qc rtn1 rtn2 rtnc1 rtnc2 vdd vss
+.subckt core in ld1 ld2 out irefi vb1r vb1 vb2r vb2 vcas pd pdb qc gs gf rtn1 rtn2 rtnc1 rtnc2 vdd vss
 
-* gain stages
-xs1 in ld1 vb1 vb2 vcas rtn1 rtnc1 vss stage
-xs2 ld1 ld2 vb1 vb2 vcas rtn2 rtnc2 vss stage
+* gain stages, the step taken in stage 1 alone
+xs1 in ld1 vb1 vb2 vcas gs gf rtn1 rtnc1 vdd vss stage
+xs2 ld1 ld2 vb1 vb2 vcas vss vdd rtn2 rtnc2 vdd vss stage
 
 * bias, helper loops closed here
 xb irefi vb1 vb2 vcas vb1r vb2r vb1r vb2r pd pdb qc vdd vss bias

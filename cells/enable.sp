@@ -1,4 +1,4 @@
-.subckt enable en iref irefi pd pdb qc vdd vss
+.subckt enable en gstep iref irefi vcas pd pdb qc gs gf vdd vss
 
 * input stage
 xmin level en vss vss sg13_hv_nmos w=3u l=0.45u ng=1 $ several times the load at en 1.08 v, ss, -40 c
@@ -35,5 +35,23 @@ xmp6 qcb pdb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ light load
 xmp7 qcb running vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 $ light load
 xmn8 qc qcb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ about 0.2 pf of switch gates in the bias
 xmp8 qc qcb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 $ twice the nmos
+
+* gain step translator
+* A latch with no static current. The second pull-down takes gstep on its source and en
+* on its gate, so it conducts only while the macro is enabled and gstep is low.
+xmg1 stepa gstep vss vss sg13_hv_nmos w=3u l=0.45u ng=1 $ same as xmin, wins over the latch pmos at ss, -40 c
+xmg2 stepb en gstep vss sg13_hv_nmos w=3u l=0.45u ng=1
+xmgp1 stepa stepb vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 $ weak, so either pull-down flips the latch
+xmgp2 stepb stepa vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1
+
+* gain state, held high-gain in power-down
+xmgn1 gf stepb gnand vss sg13_hv_nmos w=1u l=0.45u ng=1 $ light load, gf drives one gate through 20 k
+xmgn2 gnand pdb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmgq1 gf stepb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmgq2 gf pdb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+
+* steering level, vcas in the low-gain state and vss in the high-gain state
+xmsn gs gf vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ empties the 1.2 pf steering bypass in about 2 ns
+xmsp gs gf vcas vdd sg13_hv_pmos w=4u l=0.45u ng=1 $ gate at vdd sits 0.4 v above its source, so off
 
 .ends enable

@@ -1,6 +1,6 @@
-.subckt haavi rfin rfout en iref vdd vss
-xen en iref irefi pd pdb qc vdd vss enable
-xcore in ld1 ld2 rfout irefi vb1r vb1 vb2r vb2 pd pdb qc rtn1 rtn2 rtnc1 rtnc2 vdd vss core
+.subckt haavi rfin rfout en gstep iref vdd vss
+xen en gstep iref irefi vcas pd pdb qc gs gf vdd vss enable
+xcore in ld1 ld2 rfout irefi vb1r vb1 vb2r vb2 vcas pd pdb qc gs gf rtn1 rtn2 rtnc1 rtnc2 vdd vss core
 
 * coils and returns outside the core
 xlg rfin in coil l={lg}

@@ -2,5 +2,5 @@
 .param lg=0.49n ld1=0.40n ld2=0.60n
 
 .subckt cout a b
-xcap a b cap_cmim w=26u l=26u $ 1 pF, series arm of the output match
+xcap a b cap_cmim w=18u l=18u $ 0.5 pF, series arm of the output match
 .ends cout

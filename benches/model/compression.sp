@@ -6,12 +6,13 @@ Haavi model, gain compression of one stage at 24 GHz with the output load of the
 vsup vdd 0 {vdd}
 ven enp 0 {vlogic}
 ren enp en 1k
+vstep gstep 0 0
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
-xen en iref irefi pd pdb qc vdd 0 enable
+xen en gstep iref irefi vcas pd pdb qc gs gf vdd 0 enable
 xb irefi vb1 vb2 vcas vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
 
 * the quiet stage loads the lines as the first stage does in the macro
-xs1 in1 ld1 vb1 vb2 vcas rtn1 rtnc1 0 stage
+xs1 in1 ld1 vb1 vb2 vcas 0 vdd rtn1 rtnc1 vdd 0 stage
 rt1 in1 0 50
 xld1 vdd ld1 coil l={ld1}
 xret1 rtn1 0 ret l={lret} r={rret}
@@ -21,7 +22,7 @@ xretc1 rtnc1 0 ret l={lretc} r={rretc}
 .param pin_dbm=-40
 vtone src 0 sin(0 {sqrt(8*50*1m*pow(10, pin_dbm/10))} 24e9)
 rs src in2 50
-xs2 in2 ld2 vb1 vb2 vcas rtn2 rtnc2 0 stage
+xs2 in2 ld2 vb1 vb2 vcas 0 vdd rtn2 rtnc2 vdd 0 stage
 xld2 vdd ld2 coil l={ld2}
 xcout ld2 out cout
 rl out 0 50

@@ -6,20 +6,21 @@ Haavi model, bare stage two-ports and the output dc block, biased through lines 
 vsup vdd 0 {vdd}
 ven enp 0 {vlogic}
 ren enp en 1k
+vstep gstep 0 0
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
-xen en iref irefi pd pdb qc vdd 0 enable
+xen en gstep iref irefi vcas pd pdb qc gs gf vdd 0 enable
 xb irefi vb1 vb2 vcas vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
 
 * each collector is fed through its own load coil behind a choke, so the stage keeps
 * the macro's dc drop while the coil stays out of the two-port
-xs1 in1 o1 vb1 vb2 vcas rtn1 rtnc1 0 stage
+xs1 in1 o1 vb1 vb2 vcas 0 vdd rtn1 rtnc1 vdd 0 stage
 xret1 rtn1 0 ret l={lret} r={rret}
 xretc1 rtnc1 0 ret l={lretc} r={rretc}
 xfeed1 vdd f1 coil l={ld1}
 lchoke1 f1 o1 1m
 cblock1 o1 p2 1m
 
-xs2 in2 o2 vb1 vb2 vcas rtn2 rtnc2 0 stage
+xs2 in2 o2 vb1 vb2 vcas 0 vdd rtn2 rtnc2 vdd 0 stage
 xret2 rtn2 0 ret l={lret} r={rret}
 xretc2 rtnc2 0 ret l={lretc} r={rretc}
 xfeed2 vdd f2 coil l={ld2}
