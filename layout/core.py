@@ -10,11 +10,13 @@ import bias  # noqa: E402
 STAGE_GAP = 10.0
 CHANNEL_TRACK = 2.5
 LINE_WIDTH = 1.0
-BIAS_LINES = ["vb1", "vb2", "vcas", "vss"]
 
-
-def span(boxes):
-    return min(box.left for box in boxes), max(box.right for box in boxes)
+# channel tracks from the bias upward; gs and gf come from stage 1 alone, and
+# stage 2 holds the high-gain state with its gs on vss and its gf on vdd
+TRACKS = ["vb1", "vb2", "vcas", "vss", "vdd", "gs", "gf"]
+BIAS_LINES = ["vb1", "vb2", "vcas"]
+TIES = {"gs": "vss", "gf": "vdd"}
+COUT = 18.0
 
 
 def join(cell, first, second, x, y):
@@ -40,8 +42,8 @@ def bus(cell, xs, y):
     kit.rect(cell, "Metal4", min(xs) - LINE_WIDTH, y - LINE_WIDTH / 2, max(xs) + LINE_WIDTH, y + LINE_WIDTH / 2)
 
 
-def moved(box, dx, dy):
-    return box.moved(dx, dy)
+def riser(cell, x, y1, y2):
+    kit.rect(cell, "Metal4", x - LINE_WIDTH / 2, min(y1, y2) - LINE_WIDTH / 2, x + LINE_WIDTH / 2, max(y1, y2) + LINE_WIDTH / 2)
 
 
 def draw(layout):
@@ -55,7 +57,7 @@ def draw(layout):
     stage_width = stage_box.width()
 
     # bias at the bottom, routing channel, then both stages in one orientation
-    channel = CHANNEL_TRACK * (len(BIAS_LINES) + 1)
+    channel = CHANNEL_TRACK * (len(TRACKS) + 1)
     stages_width = 2 * stage_width + STAGE_GAP
     bias_x = (stages_width - bias_box.width()) / 2 - bias_box.left
     bias_y = -bias_box.bottom
@@ -67,31 +69,46 @@ def draw(layout):
 
     def stage_port(index, name):
         metal, box = stage_ports[name]
-        return metal, moved(box, *origins[index])
+        return metal, box.moved(*origins[index])
 
     def bias_port(name):
         metal, box = bias_ports[name]
-        return metal, moved(box, bias_x, bias_y)
+        return metal, box.moved(bias_x, bias_y)
 
-    # bias lines from the top of the bias to the bottom of both stages
-    for track, name in enumerate(BIAS_LINES):
-        y = bias_box.height() + CHANNEL_TRACK * (track + 1)
-        xs = [drop(core, stage_port(index, name), y) for index in (0, 1)]
-        if name != "vss":
-            xs.append(drop(core, bias_port(name), y))
-        bus(core, xs, y)
-        if name != "vss":
-            kit.label(core, "Metal4", xs[0], y, name)
+    def track(name):
+        return bias_box.height() + CHANNEL_TRACK * (TRACKS.index(name) + 1)
 
-    # the stages' vss joins the bias vss around the left side of the bias
+    # channel lines from the top of the bias and the bottom of both stages
+    drops = {name: [] for name in TRACKS}
+    for name in TRACKS:
+        for index in (0, 1):
+            target = TIES.get(name, name) if index == 1 else name
+            drops[target].append(drop(core, stage_port(index, name), track(target)))
+    for name in BIAS_LINES:
+        drops[name].append(drop(core, bias_port(name), track(name)))
+    for name, xs in drops.items():
+        bus(core, xs, track(name))
+        if name not in ("vss", "vdd"):
+            kit.label(core, "Metal4", xs[0], track(name), name)
+
+    # the stages' vss joins the bias vss around the left side of the bias, and their
+    # vdd the bias vdd around the right side, both below the helper loops of the bias
+    left = min(min(xs) for xs in drops.values()) - LINE_WIDTH
+    right = max(max(xs) for xs in drops.values()) + LINE_WIDTH
+    x_side = min(left, bias_x + bias_box.left) - 2 * CHANNEL_TRACK
+    x_far = max(right, bias_x + bias_box.right) + 2 * CHANNEL_TRACK
     vss_metal, vss_box = bias_port("vss")
-    y_vss = bias_box.height() + CHANNEL_TRACK * (BIAS_LINES.index("vss") + 1)
-    x_side = bias_x + bias_box.left - 3 * CHANNEL_TRACK
-    y_under = vss_box.bottom - CHANNEL_TRACK
-    kit.rect(core, "Metal4", x_side - LINE_WIDTH / 2, y_under - LINE_WIDTH / 2, x_side + LINE_WIDTH / 2, y_vss + LINE_WIDTH / 2)
-    bus(core, [x_side, drop(core, (vss_metal, vss_box), y_under)], y_under)
-    bus(core, [x_side, origins[0][0]], y_vss)
+    vdd_metal, vdd_box = bias_port("vdd")
+    y_vss = vss_box.bottom - CHANNEL_TRACK
+    y_vdd = vdd_box.bottom - 4 * CHANNEL_TRACK
+    riser(core, x_side, y_vss, track("vss"))
+    bus(core, [x_side, drop(core, (vss_metal, vss_box), y_vss)], y_vss)
+    bus(core, [x_side, min(drops["vss"])], track("vss"))
+    riser(core, x_far, y_vdd, track("vdd"))
+    bus(core, [x_far, drop(core, (vdd_metal, vdd_box), y_vdd)], y_vdd)
+    bus(core, [x_far, max(drops["vdd"])], track("vdd"))
     kit.label(core, vss_metal, vss_box.center().x, vss_box.center().y, "vss")
+    kit.label(core, vdd_metal, vdd_box.center().x, vdd_box.center().y, "vdd")
 
     # interstage and output
     in_metal, in_box = stage_port(0, "in")
@@ -102,16 +119,16 @@ def draw(layout):
     kit.label(core, out1_metal, (out1_box.right + in2_box.left) / 2, out1_box.center().y, "ld1")
 
     out2_metal, out2_box = stage_port(1, "out")
-    cout = kit.device(layout, "cmim", w="26u", l="26u")
+    cout = kit.device(layout, "cmim", w=f"{COUT:g}u", l=f"{COUT:g}u")
     cout_x = out2_box.right + 4.0
-    cout_y = out2_box.center().y - 13.0
+    cout_y = out2_box.center().y - COUT / 2
     kit.place(core, cout, cout_x, cout_y)
     kit.rect(core, out2_metal, out2_box.left, out2_box.bottom, cout_x + 3.0, out2_box.top)
     if out2_metal != "TopMetal1":
         kit.via(core, out2_metal, "TopMetal1", cout_x + 1.5, out2_box.center().y, columns=4, rows=4)
     kit.label(core, out2_metal, out2_box.right + 2.0, out2_box.center().y, "ld2")
-    kit.rect(core, "Metal5", cout_x + 26.6, cout_y, cout_x + 32.0, cout_y + 26.0)
-    kit.label(core, "Metal5", cout_x + 31.0, cout_y + 13.0, "out")
+    kit.rect(core, "Metal5", cout_x + COUT + 0.6, cout_y, cout_x + COUT + 6.0, cout_y + COUT)
+    kit.label(core, "Metal5", cout_x + COUT + 5.0, cout_y + COUT / 2, "out")
 
     # returns and the ports of the bias at the bottom edge
     for index in (0, 1):
@@ -119,7 +136,7 @@ def draw(layout):
             metal, box = stage_port(index, name)
             kit.label(core, metal, box.center().x, box.center().y, f"{name}{index + 1}")
     for name, port in (("iref", "irefi"), ("pd", "pd"), ("pdb", "pdb"), ("qc", "qc"),
-                       ("vb1r", "vb1r"), ("vb2r", "vb2r"), ("vdd", "vdd")):
+                       ("vb1r", "vb1r"), ("vb2r", "vb2r")):
         metal, box = bias_port(name)
         kit.label(core, metal, box.center().x, box.center().y, port)
 
