@@ -1,8 +1,9 @@
 .subckt stage in out vb1 vb2 vcas gs gf rtn rtnc vdd vss
 
 * input match and dc block
-xcsh in rtn cap_cmim w=2u l=2u            $ 6 fF, centres the match in both gain states
-xcin in b1 cap_cmim w=22u l=22u           $ 0.73 pF, series arm of the t-match with lg and xcsh
+* No shunt arm at the input. With the drawn wiring on b1 the stage's own input capacitance
+* centres the match with lg in both gain states.
+xcin in b1 cap_cmim w=22u l=22u           $ 0.73 pF, series arm of the match with lg
 xrb1 vb1 b1 vss rppd w=0.5u l=10u         $ 5.2 k, adds under 0.05 in f against 50 ohm
 
 * ft doubler pair

@@ -84,7 +84,6 @@ def draw(layout):
     for device in (Q1, Q2, Q4A, Q4B, Q3):
         kit.place(cell, npn, device[0], device[1], NPN_ROTATION)
 
-    kit.place(cell, kit.device(layout, "cmim", w="2u", l="2u"), 0.6, 26.0)       # xcsh
     kit.place(cell, kit.device(layout, "cmim", w="22u", l="22u"), 1.2, 35.0)     # xcin
     kit.place(cell, kit.device(layout, "cmim", w="14u", l="14u"), 9.0, 18.2)     # xcc
     kit.place(cell, kit.device(layout, "cmim", w="18u", l="18u"), 33.6, 1.2)     # xcdd
@@ -113,8 +112,8 @@ def draw(layout):
         kit.place(cell, tap, x, y)
         kit.rect(cell, "pSD", x - 0.345, y - 0.03, x + 1.345, y + 1.03)
 
-    # in: port, xcsh and xcin top plates
-    kit.rect(cell, "TopMetal1", 0.0, 26.2, 3.2, 37.0)
+    # in: port to xcin top plate
+    kit.rect(cell, "TopMetal1", 0.0, 30.0, 3.2, 37.0)
 
     # b1: xcin plate to q1 base, xrb1, and the plates of xcf and xcf2
     for y in (36.0, 39.0, 42.0, 45.0, 48.0):
@@ -158,7 +157,7 @@ def draw(layout):
     kit.rect(cell, "Metal2", Q1[0] + 1.4, collector(Q2).bottom, Q1[0] + 3.3, 42.7)
     kit.rect(cell, "Metal2", Q1[0] + 1.4, 36.7, emitter(Q3).left + 0.085, 42.7)
 
-    # rtn strap: q2 emitter down to the port, with xre1, xcsh, xcdd and xcsn on it
+    # rtn strap: q2 emitter down to the port, with xre1, xcdd and xcsn on it
     for metal in ("Metal3", "Metal4", "Metal5"):
         kit.rect(cell, metal, 24.2, 0.0, 31.3, 25.3)
     stack(cell, "Metal2", "Metal5", Q2[0] - 0.01, emitter(Q2).center().y, 3, 44)
@@ -166,7 +165,6 @@ def draw(layout):
     kit.via(cell, "Metal3", "Metal5", 25.7, 15.4, 4, 43)
     kit.via(cell, "Metal3", "Metal5", 29.9, 15.4, 6, 43)
     kit.rect(cell, "Metal5", 0.0, 0.0, 24.2, 3.0)
-    kit.rect(cell, "Metal5", 0.0, 3.0, 1.6, 25.4)
     kit.rect(cell, "Metal1", 5.02, 1.69, 6.98, 2.73)
     kit.via(cell, "Metal1", "Metal5", 6.0, 2.0)
     kit.rect(cell, "Metal5", 31.3, 0.6, 33.0, 19.8)
