@@ -63,13 +63,13 @@ crossings: setup extract
 
 ci: test signoff
 
-# power-swept gain at 24 GHz beside the model's compression point, recorded in doc/records, outside ci
+# power-swept gain at 24 GHz in both gain states beside the models' compression points, recorded in doc/records, outside ci
 COMPRESSION_CORNERS := tt,ss_hot
 compression: records extract
 	@status=0; \
-	signoff sim benches/compression.toml compression --corner $(COMPRESSION_CORNERS) --samples 0 -j $(JOBS) \
-	    --out build/records/compression || status=1; \
-	signoff sim signoff/haavi.toml model --corner tt --samples 0 -j $(JOBS) --out build/records/model || status=1; \
+	signoff sim benches/compression.toml compression compression_low --corner $(COMPRESSION_CORNERS) --samples 0 \
+	    -j $(JOBS) --out build/records/compression || status=1; \
+	signoff sim signoff/haavi.toml model model_low --corner tt --samples 0 -j $(JOBS) --out build/records/model || status=1; \
 	$(VENV)/bin/python benches/record_compression.py build/records/compression \
 	    build/records/model/spec/values.csv $(COMPRESSION_CORNERS) || status=1; \
 	exit $$status

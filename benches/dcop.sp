@@ -1,4 +1,4 @@
-Haavi DC operating points, active and power-down
+Haavi DC operating points, active in both gain states and power-down
 .include cells/coil.sp
 .include cells/match.sp
 .include cells/returns.sp
@@ -8,7 +8,8 @@ Haavi DC operating points, active and power-down
 vsup vdd 0 {vdd}
 ven enp 0 {vlogic}
 ren enp en 1k
-vstep stepp 0 0
+.param step=0
+vstep stepp 0 {step*vlogic}
 rstep stepp gstep 1k
 biref vdd irefm i=20u*tanh(max(v(vdd)-v(irefm),0)/0.1)
 viref irefm iref 0
@@ -34,5 +35,13 @@ show q : ic ib > q_off.txt
 option gmin=1e-15 rshunt=1e15
 op
 write dcop_off_gmin.raw all
+
+* active in the low-gain state, gmin and the node shunt back at their usual values
+option gmin=1e-12 rshunt=1e12
+alterparam step=1
+reset
+op
+write dcop_low.raw all
+show q : ic ib > q_low.txt
 .endc
 .end

@@ -118,31 +118,41 @@ def stage_noise(stage: int) -> model.NoiseParameters:
     return parameters
 
 
-def stage_cubic() -> tuple[float, float]:
-    x, y = [], []
-    for power in COMPRESSION_POWERS:
-        plot = raw(f"compression{power}.raw")
+def tone_amplitudes(names: list[str], nodes: tuple[str, ...]) -> np.ndarray:
+    """24 GHz amplitude of each node over the compression window, a row for each raw file."""
+    rows = []
+    for name in names:
+        plot = raw(name)
         time = plot["time"].real
-        amplitudes = []
-        for node in ("v(in2)", "v(ld2)"):
+        # a transient that gives up with a too small timestep still writes its raw file
+        if time[-1] < COMPRESSION_WINDOW[1] - 1e-12:
+            raise SystemExit(f"{name} stops at {1e9 * time[-1]:.3f} ns, before the end of the window")
+        row = []
+        for node in nodes:
             t_env, a_env = envelope(time, plot[node].real, F0)
             window = (t_env >= COMPRESSION_WINDOW[0]) & (t_env <= COMPRESSION_WINDOW[1])
-            amplitudes.append(float(a_env[window].mean()))
-        x.append(amplitudes[0])
-        y.append(amplitudes[1])
-    x, y = np.array(x), np.array(y)
+            row.append(float(a_env[window].mean()))
+        rows.append(row)
+    return np.array(rows)
 
+
+def stage_cubic(name: str, powers, x, y, limit_db: float = FIT_LIMIT_DB,
+                first_past: bool = True) -> tuple[float, float]:
+    """a1 and a3 of one stage from its input and output amplitudes at the drive powers."""
     drop = db20(y[0] / x[0]) - db20(y / x)
-    beyond = np.nonzero(drop > FIT_LIMIT_DB)[0]
-    used = beyond[0] + 1 if beyond.size else x.size
+    used = model.points_within(x, y, limit_db, first_past)
     if used < 4:
-        raise SystemExit(f"only {used} compression points below {FIT_LIMIT_DB} dB for the cubic fit")
+        raise SystemExit(f"only {used} compression points of {name} below {limit_db} dB for the cubic fit")
     a1, a3 = model.fit_cubic(x[:used], y[:used])
-    for power, x_in, gain_drop in zip(COMPRESSION_POWERS, x, drop):
-        print(f"stage drive {power:4d} dBm: input {1e3 * x_in:8.2f} mV, gain drop {gain_drop:6.3f} dB")
-    print(f"stage_a1 = {a1:.4f}")
-    print(f"stage_a3 = {a3:.4f}")
-    print(f"stage_p1db_input_mv = {1e3 * model.p1db_amplitude(a1, a3):.2f}")
+    for power, x_in, gain_drop in zip(powers, x, drop):
+        print(f"{name} drive {power:4d} dBm: input {1e3 * x_in:8.2f} mV, gain drop {gain_drop:6.3f} dB")
+    print(f"{name}_a1 = {a1:.4f}")
+    print(f"{name}_a3 = {a3:.4f}")
+    # a stage that only expands over its points still takes part in the chain's compression
+    if a1 * a3 < 0:
+        print(f"{name}_p1db_input_mv = {1e3 * model.p1db_amplitude(a1, a3):.2f}")
+    else:
+        print(f"{name} expands over its fitted points and has no 1 dB point of its own")
     return a1, a3
 
 
@@ -165,14 +175,8 @@ def wake_term() -> float:
     return max(settle)
 
 
-def main() -> None:
-    spiceinit()
-    for name in ("stages", "noise", "compression", "settle"):
-        simulate(name, ROOT / "benches/model" / f"{name}.sp")
-    simulate("macro", ROOT / "benches/sparam.sp")
-
-    # linear cascade
-    plot = raw("stages.raw")
+def linear_chain(plot) -> tuple[np.ndarray, list]:
+    """The macro's chain of two-ports from the stage deck's raw file, with the core's own wiring."""
     freq = plot["frequency"].real
     stage1, stage2, cout = two_port(plot, 1, 2), two_port(plot, 3, 4), two_port(plot, 5, 6)
     wiring = core_wiring(capacitors(ROOT / "build/extracted/core.spice", "core"),
@@ -182,12 +186,16 @@ def main() -> None:
     print(f"wiring_ld2_ff = {1e15 * wiring.ld2:.2f}")
     print(f"wiring_out_ff = {1e15 * wiring.rf_out:.2f}")
     print(f"wiring_ld2_out_ff = {1e15 * wiring.ld2_to_out:.2f}")
-    chain = model.macro_chain(freq, stage1, stage2, cout, coils(), wiring)
+    return freq, model.macro_chain(freq, stage1, stage2, cout, coils(), wiring)
+
+
+def report_cascade(freq, chain) -> float:
+    """Print the cascade's figures and return its S21 at 24 GHz in dB."""
     macro_model = model.cascade(chain)
     s21_model = db20(macro_model.s[:, 1, 0])
-
-    for name, network in (("stage1", stage1), ("stage2", stage2)):
-        print(f"{name}_s21_24g_db = {at(freq, db20(network.s[:, 1, 0]), F0):.3f}")
+    networks = dict(chain)
+    for name, block in (("stage1", "stage 1"), ("stage2", "stage 2")):
+        print(f"{name}_s21_24g_db = {at(freq, db20(networks[block].s[:, 1, 0]), F0):.3f}")
     s21 = at(freq, s21_model, F0)
     print(f"s21_24g_db = {s21:.3f}")
     print(f"s11_24g_db = {at(freq, db20(macro_model.s[:, 0, 0]), F0):.3f}")
@@ -196,31 +204,58 @@ def main() -> None:
         low, high = model.band_edges(freq, s21_model, drop)
         print(f"band_{drop}db_low_ghz = {1e-9 * low:.3f}")
         print(f"band_{drop}db_high_ghz = {1e-9 * high:.3f}")
+    return s21
 
-    # the extracted macro
-    macro_freq, macro_s = sparams_from_raw(raw("sparam.raw"))
+
+def report_macro(name: str, s21_model: float) -> None:
+    macro_freq, macro_s = sparams_from_raw(raw(name))
     macro_s21 = at(macro_freq, db20(macro_s[:, 1, 0]), F0)
     print(f"macro_s21_24g_db = {macro_s21:.3f}")
     for drop in (1, 3):
         low, high = model.band_edges(macro_freq, db20(macro_s[:, 1, 0]), drop)
         print(f"macro_band_{drop}db_low_ghz = {1e-9 * low:.3f}")
         print(f"macro_band_{drop}db_high_ghz = {1e-9 * high:.3f}")
-    print(f"s21_error_db = {abs(s21 - macro_s21):.3f}")
+    print(f"s21_error_db = {abs(s21_model - macro_s21):.3f}")
+
+
+def chain_nf_db(freq, chain, noise: dict) -> float:
+    """Friis over every block of the chain at 24 GHz, the stages with their noise two-ports."""
+    index = int(np.argmin(np.abs(freq - F0)))
+    blocks = [(network.s[index], noise.get(name)) for name, network in chain]
+    return float(nf_db(model.chain_noise_factor(blocks, TEMPERATURE)))
+
+
+def chain_p1db_dbm(freq, chain, cubics: list[tuple[float, float]]) -> float:
+    """Input P1dB at 24 GHz with each stage a cubic of its own input amplitude."""
+    index = int(np.argmin(np.abs(freq - F0)))
+    nodes = model.node_transfer([network.a[index] for _, network in chain])
+    names = [name for name, _ in chain]
+    drive = [nodes[names.index("stage 1")], nodes[names.index("stage 2")]]
+    return model.input_p1db_dbm(drive, cubics)
+
+
+def main() -> None:
+    spiceinit()
+    for name in ("stages", "noise", "compression", "settle"):
+        simulate(name, ROOT / "benches/model" / f"{name}.sp")
+    simulate("macro", ROOT / "benches/sparam.sp")
+
+    # linear cascade
+    freq, chain = linear_chain(raw("stages.raw"))
+    s21 = report_cascade(freq, chain)
+
+    # the extracted macro
+    report_macro("sparam.raw", s21)
 
     # noise at 24 ghz, friis over every block of the chain
     noise = {"stage 1": stage_noise(1), "stage 2": stage_noise(2)}
-    index = int(np.argmin(np.abs(freq - F0)))
-    blocks = [(network.s[index], noise.get(name)) for name, network in chain]
-    factor = model.chain_noise_factor(blocks, TEMPERATURE)
-    print(f"nf_24g_db = {float(nf_db(factor)):.3f}")
+    print(f"nf_24g_db = {chain_nf_db(freq, chain, noise):.3f}")
 
     # compression, each stage a cubic of its own input amplitude
-    a1, a3 = stage_cubic()
-    abcd = [network.a[index] for _, network in chain]
-    nodes = model.node_transfer(abcd)
-    names = [name for name, _ in chain]
-    drive = [nodes[names.index("stage 1")], nodes[names.index("stage 2")]]
-    print(f"ip1db_dbm = {model.input_p1db_dbm(drive, [(a1, a3), (a1, a3)]):.2f}")
+    files = [f"compression{power}.raw" for power in COMPRESSION_POWERS]
+    x, y = tone_amplitudes(files, ("v(in2)", "v(ld2)")).T
+    cubic = stage_cubic("stage", COMPRESSION_POWERS, x, y)
+    print(f"ip1db_dbm = {chain_p1db_dbm(freq, chain, [cubic, cubic]):.2f}")
 
     # first-order wake term of the bias lines
     print(f"line_settle_ns = {1e9 * wake_term():.2f}")

@@ -56,9 +56,18 @@ def named(block, device):
     sys.exit(f"no device {block}.{device} in the expanded netlist")
 
 
+def steering_pair(stage):
+    """The two devices on the stage's b4, found by their base because the layout may rename them."""
+    bases = (f"xdut.xcore.xs{stage}.b4", f"xdut.xcore.xs{stage}_b4")
+    pair = [device for device, (_, base, _) in terminals.items() if base in bases]
+    if len(pair) != 2:
+        sys.exit(f"stage {stage} has {len(pair)} npn13G2 on b4, where the steering pair has two")
+    return pair
+
+
 terminals = devices(os.path.join(run_dir, "listing.txt"))
 vce_on, plot_on = vce("dcop_on.raw", terminals)
-vce_off, _ = vce("dcop_off.raw", terminals)
+vce_off, plot_off = vce("dcop_off.raw", terminals)
 vce_gmin, _ = vce("dcop_off_gmin.raw", terminals)
 
 print(f"vce_max_v = {worst([worst(list(vce_on.values()), 'max'), worst(list(vce_off.values()), 'max')], 'max'):.4f}")
@@ -85,3 +94,37 @@ offsets = [abs(vce_on[named("xb", f"xqr{line}")] - vce_on[named(f"xs{stage}", f"
            for line in (1, 2) for stage in (1, 2)]
 print(f"ref_cascode_vce_min_v = {worst(cascodes, 'min'):.4f}")
 print(f"ref_offset_max_v = {worst(offsets, 'max'):.4f}")
+
+# low-gain state, stage 1 steered and its feedback switch on
+vce_low, plot_low = vce("dcop_low.raw", terminals)
+level = lambda plot, name: float(plot[f"v({name})"].real[0])
+vdd = level(plot_low, "vdd")
+gf, gs, vcas, pd = (level(plot_low, f"xdut.{net}") for net in ("gf", "gs", "vcas", "pd"))
+if not (gf < 0.1 * vdd and abs(gs - vcas) < 0.1 and pd < 0.1 * vdd):
+    sys.exit(f"the low-gain operating point is not active and low-gain "
+             f"(gf {gf:.3f} V, gs {gs:.3f} V, vcas {vcas:.3f} V, pd {pd:.3f} V)")
+print(f"vce_max_low_v = {worst(list(vce_low.values()), 'max'):.4f}")
+print(f"highest vce: {max(vce_low, key=vce_low.get)} low-gain")
+
+low = show(os.path.join(run_dir, "q_low.txt"), terminals)
+for state, table in (("high", on), ("low", low)):
+    steered = sum(table[device]["ic"] for device in steering_pair(1))
+    cascode = table[named("xs1", "xq3")]["ic"]
+    print(f"stage1_steered_{state} = {steered / (steered + cascode):.4f}")
+
+# steering pair reverse-biased wherever it is off, base below emitter
+def reverse_vbe(plot, stage):
+    node = lambda name: 0.0 if name == "0" else level(plot, name)
+    drops = []
+    for device in steering_pair(stage):
+        _, base, emitter = terminals[device]
+        drops.append(node(emitter) - node(base))
+    return max(drops)
+
+
+for stage in (1, 2):
+    print(f"stage{stage}_steer_vbe_reverse_v = {reverse_vbe(plot_on, stage):.4f}")
+powerdown = [reverse_vbe(plot_off, stage) for stage in (1, 2)]
+print(f"steer_vbe_reverse_powerdown_v = {max(powerdown):.4f}")
+off_states = [reverse_vbe(plot_on, 1), reverse_vbe(plot_on, 2), reverse_vbe(plot_low, 2)] + powerdown
+print(f"steer_vbe_reverse_v = {worst(off_states, 'max'):.4f}")

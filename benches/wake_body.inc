@@ -1,4 +1,4 @@
-* macro, reference and tone shared by the wake decks
+* macro, reference and tone shared by the wake decks, gstep driven by the including deck's vstep
 .include cells/coil.sp
 .include cells/match.sp
 .include cells/returns.sp
@@ -6,7 +6,6 @@
 .include cells/haavi.sp
 
 ren enp en 1k
-vstep stepp 0 0
 rstep stepp gstep 1k
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
 xdut rfin rfout en gstep iref vdd 0 haavi
@@ -16,6 +15,6 @@ vtone src 0 sin(0 6.3246m 24e9)
 rs src rfin 50
 rl rfout 0 50
 
-* Each deck stops 230 ns after its last en edge, which covers the 200 ns limit, the 20 ns
+* Each wake deck stops 230 ns after its last en edge, which covers the 200 ns limit, the 20 ns
 * settled window and 10 ns more, so that a wake beyond the limit still fails.
 .save v(rfout) v(src) v(en) v(xdut.qc) v(xdut.vb1) v(xdut.vb2)

@@ -26,7 +26,7 @@ xccas b3 rtnc cap_cmim w=20u l=20u        $ 0.6 pF
 xq4a vdd b4 x vss npn13G2 Nx=10           $ twice q3's emitters, about 9.5 db less gm
 xq4b vdd b4 x vss npn13G2 Nx=10
 xrgs gs b4 vss rppd w=1u l=2u             $ 580 ohm, half of xrcas for twice the base current
-xcgs b4 rtnc cap_cmim w=28u l=28u         $ 1.2 pF, twice xccas
+xcgs b4 rtnc cap_cmim w=20u l=20u         $ 0.6 pF, as xccas; more slows the step through vcas
 xcdd vdd rtn cap_cmim w=18u l=18u         $ 0.5 pF, closes the steered current's loop in the stage
 
 * shunt feedback, sets the real part of the input

@@ -224,6 +224,23 @@ def fit_cubic(x_amplitude, y_amplitude) -> tuple[float, float]:
     return float(a1), float(a3)
 
 
+def points_within(x_amplitude, y_amplitude, limit_db: float, first_past: bool = False) -> int:
+    """How many sweep points, from the first on, a cubic fit takes: those whose gain lies within
+    limit_db of the first point's, and with first_past also the first point beyond."""
+    x = np.asarray(x_amplitude, dtype=float)
+    y = np.asarray(y_amplitude, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise ValueError("the sweep needs two or more matching amplitudes")
+    if not (np.isfinite(x).all() and np.isfinite(y).all() and (x > 0).all() and (y > 0).all()):
+        raise ValueError("sweep amplitudes must be finite and positive")
+    gain = y / x
+    drop = 20 * np.log10(gain[0] / gain)
+    beyond = np.nonzero(drop > limit_db)[0]
+    if beyond.size == 0:
+        return int(x.size)
+    return int(beyond[0] + (1 if first_past else 0))
+
+
 def cubic_gain_factor(a1: float, a3: float, x_amplitude):
     return 1 + 0.75 * a3 / a1 * np.asarray(x_amplitude, dtype=float) ** 2
 
@@ -249,6 +266,14 @@ def node_transfer(abcd_chain, z_source: complex = Z0, z_load: complex = Z0) -> n
         (a, b), _ = abcd
         voltage.append(voltage[-1] / (a + b / impedance[index + 1]))
     return np.array(voltage)
+
+
+def available_dbm(emf_amplitude, z_source: complex = Z0):
+    """Power available from a source of this EMF amplitude behind z_source."""
+    emf = np.asarray(emf_amplitude, dtype=float)
+    if not (np.isfinite(emf).all() and (emf > 0).all()):
+        raise ValueError(f"an EMF amplitude of {emf} V has no available power")
+    return 10 * np.log10(emf ** 2 / (8 * np.real(z_source)) / 1e-3)
 
 
 def chain_compression_db(p_available_w: float, node_gains, cubics) -> float:

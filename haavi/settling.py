@@ -51,3 +51,25 @@ def line_settle_time(t, v, t_start: float, tolerance: float,
         raise ValueError("the trace is outside the band at the end of the record")
     crossing = t[last] + error[last] * (t[last + 1] - t[last]) / (error[last] - error[last + 1])
     return float(crossing - t_start)
+
+
+def step_edges(t, step) -> tuple[float, float]:
+    """The one rising edge of step and the one falling edge after it, at half its swing."""
+    step = np.asarray(step, dtype=float)
+    level = 0.5 * (np.min(step) + np.max(step))
+    rising = crossings(t, step, level, True)
+    falling = crossings(t, step, level, False)
+    if len(rising) != 1 or len(falling) != 1 or not falling[0] > rising[0]:
+        raise ValueError(f"expected one rising edge and a later falling edge, found "
+                         f"{len(rising)} rising and {len(falling)} falling")
+    return rising[0], falling[0]
+
+
+def window_settle_time(t, v, start: float, end: float, tolerance: float) -> float:
+    """line_settle_time over the record from start to end, the value at end taken as final."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= start < end <= t[-1]:
+        raise ValueError(f"window {start:g} to {end:g} s is not inside the record")
+    inside = t <= end
+    return line_settle_time(t[inside], v[inside], start, tolerance)

@@ -32,13 +32,13 @@ PORTS = {
     "vdd": ("Metal4", db.DBox(37.04, 0.0, 38.04, 1.0)),
     "vcas": ("Metal3", db.DBox(49.2, 0.0, 50.2, 1.0)),
     "gf": ("Metal3", db.DBox(68.75, 0.0, 69.75, 1.0)),
-    "rtnc": ("Metal5", db.DBox(19.4, 94.6, 69.8, 95.6)),
+    "rtnc": ("Metal5", db.DBox(27.4, 94.6, 69.8, 95.6)),
 }
 
 # returns as drawn: length from the middle of what they carry to the port, width, metals
 STRAPS = {
     "rtn": (15.7, 7.1, ["Metal3", "Metal4", "Metal5"]),
-    "rtnc": (15.9, 50.4, ["Metal5"]),
+    "rtnc": (15.9, 42.4, ["Metal5"]),
 }
 
 
@@ -90,7 +90,7 @@ def draw(layout):
     kit.place(cell, kit.device(layout, "cmim", w="12u", l="12u"), 52.8, 7.2)     # xcsn
     kit.place(cell, kit.device(layout, "cmim", w="12u", l="12u"), 25.0, 53.2)    # xcf
     kit.place(cell, kit.device(layout, "cmim", w="12u", l="12u"), 42.4, 53.2)    # xcf2
-    kit.place(cell, kit.device(layout, "cmim", w="28u", l="28u"), 20.0, 67.0)    # xcgs
+    kit.place(cell, kit.device(layout, "cmim", w="20u", l="20u"), 28.0, 75.0)    # xcgs
     kit.place(cell, kit.device(layout, "cmim", w="20u", l="20u"), 49.2, 67.0)    # xccas
 
     kit.place(cell, kit.device(layout, "rppd", w="0.5u", l="10u"), 3.0, 22.0)    # xrb1
@@ -261,7 +261,7 @@ def draw(layout):
     kit.rect(cell, "Metal3", base(Q4A).center().x - 0.3, 51.4, base(Q4B).center().x + 0.3, 52.0)
     kit.rect(cell, "Metal3", 39.1, 51.4, 40.3, 65.8)
     kit.via(cell, "Metal3", "TopMetal1", 39.7, 65.49)
-    kit.rect(cell, "TopMetal1", 38.88, 64.67, 40.52, 67.6)
+    kit.rect(cell, "TopMetal1", 38.88, 64.67, 40.52, 75.6)
     kit.rect(cell, "Metal1", 37.92, 58.13, 38.88, 59.31)
     kit.via(cell, "Metal1", "Metal3", 38.4, 59.0)
     kit.rect(cell, "Metal3", 38.1, 58.7, 39.2, 59.3)

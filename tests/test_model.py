@@ -127,12 +127,66 @@ def test_cubic_fit_recovers_its_terms():
     assert model.fit_cubic(x, y) == pytest.approx((4.0, -12.0))
 
 
+def sweep(drops_db):
+    x = np.linspace(0.01, 0.05 * len(drops_db), len(drops_db))
+    return x, 3.0 * x * 10 ** (-np.asarray(drops_db) / 20)
+
+
+def test_fit_points_stop_at_the_limit():
+    x, y = sweep([0.0, 0.3, 0.8, 1.2, 2.0])
+    assert model.points_within(x, y, 1.0) == 3
+    assert model.points_within(x, y, 1.0, first_past=True) == 4
+    assert model.points_within(x, y, 1.5, first_past=True) == 5
+    assert model.points_within(x, y, 3.0, first_past=True) == 5
+
+
+def test_fit_points_end_at_the_first_fall_past_the_limit():
+    # a point that recovers after the first fall past the limit is not taken
+    x, y = sweep([0.0, 1.4, 0.5, 0.2])
+    assert model.points_within(x, y, 1.0) == 1
+
+
+def test_fit_points_count_expansion_as_within():
+    x, y = sweep([0.0, -0.3, -0.1, 0.9])
+    assert model.points_within(x, y, 1.0) == 4
+
+
+@pytest.mark.parametrize("x, y", [
+    ([0.1, 0.2], [0.3]),
+    ([0.1], [0.3]),
+    ([0.1, 0.0], [0.3, 0.5]),
+    ([0.1, 0.2], [0.3, np.nan]),
+])
+def test_fit_points_reject_a_garbled_sweep(x, y):
+    with pytest.raises(ValueError):
+        model.points_within(x, y, 1.0)
+
+
 def test_input_p1db_of_one_stage():
     a1, a3 = 2.0, -3.0
     drive = 0.4
     emf = model.p1db_amplitude(a1, a3) / drive
     expected_dbm = 10 * np.log10(emf ** 2 / (8 * model.Z0) / 1e-3)
     assert model.input_p1db_dbm([drive], [(a1, a3)]) == pytest.approx(expected_dbm, abs=1e-3)
+
+
+def test_available_power_of_a_source():
+    # 0.2 V of EMF behind 50 ohm puts 0.1 V across a matched load, 0.1 mW
+    assert model.available_dbm(0.2) == pytest.approx(-10.0)
+    assert model.available_dbm(0.2, 25.0) == pytest.approx(-10.0 + 10 * np.log10(2))
+    assert model.available_dbm([0.02, 2.0]) == pytest.approx([-30.0, 10.0])
+
+
+def test_available_power_at_the_p1db_of_one_stage():
+    a1, a3 = 2.0, -3.0
+    emf = model.p1db_amplitude(a1, a3)
+    assert model.available_dbm(emf) == pytest.approx(model.input_p1db_dbm([1.0], [(a1, a3)]), abs=1e-3)
+
+
+@pytest.mark.parametrize("emf", [0.0, -0.1, np.nan, [0.1, np.inf]])
+def test_available_power_rejects_a_missing_tone(emf):
+    with pytest.raises(ValueError):
+        model.available_dbm(emf)
 
 
 def test_gain_ahead_moves_p1db_down_by_its_gain():

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from haavi.settling import crossings, line_settle_time, quick_charge_end, wake_edge
+from haavi.settling import (crossings, line_settle_time, quick_charge_end, step_edges, wake_edge,
+                            window_settle_time)
 
 
 def test_crossings_interpolate_and_keep_direction():
@@ -47,3 +48,44 @@ def test_quick_charge_end_after_the_edge():
     assert quick_charge_end(t, qc, 2.4, 50e-9) == pytest.approx(80e-9, abs=0.2e-9)
     with pytest.raises(ValueError):
         quick_charge_end(t, qc, 2.4, 85e-9)
+
+
+def test_step_edges_keep_their_order():
+    t = np.linspace(0, 100e-9, 1001)
+    step = np.where((t > 10e-9) & (t < 60e-9), 1.08, 0.0)
+    rise, fall = step_edges(t, step)
+    assert rise == pytest.approx(10e-9, abs=0.2e-9)
+    assert fall == pytest.approx(60e-9, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("step", [
+    lambda t: np.zeros_like(t),
+    lambda t: np.where(t > 10e-9, 1.08, 0.0),
+    lambda t: np.where(t < 60e-9, 1.08, 0.0),
+    lambda t: np.where((t > 10e-9) & (t < 30e-9) | (t > 50e-9) & (t < 70e-9), 1.08, 0.0),
+], ids=["flat", "rise only", "fall only", "two pulses"])
+def test_step_edges_reject_other_shapes(step):
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(ValueError):
+        step_edges(t, step(t))
+
+
+def test_window_settle_time_takes_the_window_end_as_final():
+    tau = 20e-9
+    t = np.linspace(0, 400e-9, 4001)
+    # up by 50 mv after 10 ns and down again after 210 ns, each with tau
+    up = 0.05 * (1 - np.exp(-np.clip(t - 10e-9, 0, None) / tau))
+    down = 0.05 * (1 - np.exp(-np.clip(t - 210e-9, 0, None) / tau))
+    v = 1.0 + up - down
+    expected = tau * np.log(50)
+    assert window_settle_time(t, v, 10e-9, 209e-9, 1e-3) == pytest.approx(expected, rel=1e-2)
+    assert window_settle_time(t, v, 210e-9, 400e-9, 1e-3) == pytest.approx(expected, rel=1e-2)
+
+
+def test_window_settle_time_rejects_a_window_outside_the_record():
+    t = np.linspace(0, 100e-9, 101)
+    v = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        window_settle_time(t, v, 50e-9, 150e-9, 1e-3)
+    with pytest.raises(ValueError):
+        window_settle_time(t, v, 60e-9, 50e-9, 1e-3)

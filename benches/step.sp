@@ -1,0 +1,29 @@
+Haavi gain step, gstep rising and falling while active, bias lines and stage 1 bases, no tone
+.include cells/coil.sp
+.include cells/match.sp
+.include cells/returns.sp
+.include build/extracted/core.spice
+.include cells/haavi.sp
+
+* gstep rises at 5 ns and falls at 155 ns, each window 150 ns long, which covers the
+* 100 ns limit with 50 ns more in which a line must stay within 1 mv
+vsup vdd 0 {vdd}
+ven enp 0 {vlogic}
+ren enp en 1k
+vstep stepp 0 pwl(0 0 5n 0 5.1n {vlogic} 155n {vlogic} 155.1n 0)
+rstep stepp gstep 1k
+biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
+xdut rfin rfout en gstep iref vdd 0 haavi
+rs rfin 0 50
+rl rfout 0 50
+
+.save v(gstep) v(xdut.gs) v(xdut.gf) v(xdut.vb1) v(xdut.vb2) v(xdut.vcas)
+.save v(xdut.xcore.xs1_b1) v(xdut.xcore.xs1_b2)
+
+.control
+set num_threads=1
+* 20 ps as in the settle deck, because the hbt self-heating stalls larger steps
+tran 10p 305n 0 20p
+write step.raw
+.endc
+.end

@@ -1,0 +1,14 @@
+Haavi wake-up in the low-gain state from a settled off state with a -40 dBm tone at 24 GHz
+.include benches/wake_body.inc
+
+* gstep high throughout, through power-down and the wake
+vsup vdd 0 {vdd}
+vstep stepp 0 {vlogic}
+ven enp 0 pwl(0 0 5n 0 5.1n {vlogic})
+
+.control
+set num_threads=1
+tran 1p 235n 0 4p
+write wake.raw
+.endc
+.end

@@ -102,7 +102,7 @@ The sweep targets below run outside CI. The temperature, compression and touchst
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml | build/crossings/ |
 | `make temperature` | S-parameters and noise from 22 to 26 GHz at tt and 2.4 V, -40 to 85 C in 5 C steps | doc/records/temperature.csv and .png |
-| `make compression` | a 24 GHz tone from -40 to -10 dBm at tt and ss_hot, then the model bench at tt | doc/records/compression.csv and .png |
+| `make compression` | a 24 GHz tone at tt and ss_hot, from -40 to -10 dBm in the high-gain state and to -4 dBm in the low-gain state, then both model benches at tt | doc/records/compression.csv and .png |
 | `make touchstone` | the sparam bench, 1 to 60 GHz, at the five corners | build/touchstone/haavi_CORNER.s2p (port 1 rfin, port 2 rfout) |
 
 ## Layout of the repository
