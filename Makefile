@@ -97,7 +97,7 @@ pending:
 
 # datasheet plots from their own runs of the macro benches, outside ci
 plots: records extract
-	@for bench in sparam noise; do \
+	@for bench in sparam sparam_low noise; do \
 	    signoff sim signoff/haavi.toml $$bench --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/plots/$$bench || exit 1; done
 	signoff sim signoff/haavi.toml wake --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/plots/wake
 	$(VENV)/bin/python doc/plots.py

@@ -236,7 +236,7 @@ def chain_p1db_dbm(freq, chain, cubics: list[tuple[float, float]]) -> float:
 
 def main() -> None:
     spiceinit()
-    for name in ("stages", "noise", "compression", "settle"):
+    for name in ("stages", "compression"):
         simulate(name, ROOT / "benches/model" / f"{name}.sp")
     simulate("macro", ROOT / "benches/sparam.sp")
 
@@ -247,18 +247,11 @@ def main() -> None:
     # the extracted macro
     report_macro("sparam.raw", s21)
 
-    # noise at 24 ghz, friis over every block of the chain
-    noise = {"stage 1": stage_noise(1), "stage 2": stage_noise(2)}
-    print(f"nf_24g_db = {chain_nf_db(freq, chain, noise):.3f}")
-
     # compression, each stage a cubic of its own input amplitude
     files = [f"compression{power}.raw" for power in COMPRESSION_POWERS]
     x, y = tone_amplitudes(files, ("v(in2)", "v(ld2)")).T
     cubic = stage_cubic("stage", COMPRESSION_POWERS, x, y)
     print(f"ip1db_dbm = {chain_p1db_dbm(freq, chain, [cubic, cubic]):.2f}")
-
-    # first-order wake term of the bias lines
-    print(f"line_settle_ns = {1e9 * wake_term():.2f}")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ rl rfout 0 50
 set num_threads=1
 * The step stays at 20 ps, because the hbt self-heating stalls larger steps a few ns after the
 * en edge (50 ps at ff_hot with the one-shot fault planted).
-tran 10p 600n 0 20p
+tran 10p 350n 0 20p
 write settle.raw
 .endc
 .end

@@ -31,9 +31,9 @@ alterparam en_on=0
 alterparam ramp=0
 alterparam wake=5n
 reset
-tran 20p 300n 0 20p
+tran 20p 230n 0 20p
 let idd = -i(vsup)
-meas tran idd_on_tran avg idd from=250n to=300n
+meas tran idd_on_tran avg idd from=180n to=230n
 echo "idd_on_tran = $&idd_on_tran" >> supply.txt
 .endc
 .end

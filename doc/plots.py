@@ -61,14 +61,14 @@ def save(figure, name):
     print(f"{path}: {path.stat().st_size / 1024:.1f} kB")
 
 
-def sparams(corner):
-    return sparams_from_raw(read_raw(run_file("sparam", corner, "sparam.raw"))[-1])
+def sparams(corner, bench="sparam"):
+    return sparams_from_raw(read_raw(run_file(bench, corner, "sparam.raw"))[-1])
 
 
-def plot_sparams():
+def plot_sparams(bench, state, name):
     figure, axes = plt.subplots(3, 1, figsize=(7, 7.4), sharex=True)
     for corner in CORNERS:
-        freq, s = sparams(corner)
+        freq, s = sparams(corner, bench)
         ghz = freq / 1e9
         for axis, (row, column) in zip(axes, [(1, 0), (0, 0), (1, 1)]):
             axis.plot(ghz, db20(s[:, row, column]), color=COLORS[corner], lw=1.1, label=corner)
@@ -77,16 +77,19 @@ def plot_sparams():
         axis.axvspan(*BAND, color="0.85", zorder=0)
         axis.set_ylabel(label)
         axis.grid(True, lw=0.4, color="0.8")
-    axes[0].plot([24], [13], "v", color="tab:purple", ms=7, label="limit 13 dB at 24 GHz")
+    if bench == "sparam":
+        axes[0].plot([24], [13], "v", color="tab:purple", ms=7, label="limit 13 dB at 24 GHz")
     axes[1].hlines(-9, *BAND, color="tab:purple", lw=2, label="limit -9 dB, 23 to 25 GHz")
+    axes[2].hlines(-10, *BAND, color="tab:purple", lw=2, label="limit -10 dB, 23 to 25 GHz")
     axes[0].legend(fontsize=7, ncol=3, loc="lower center")
-    axes[1].legend(fontsize=7, loc="lower right", handles=axes[1].get_legend_handles_labels()[0][-1:])
+    for axis in axes[1:]:
+        axis.legend(fontsize=7, loc="lower right", handles=axis.get_legend_handles_labels()[0][-1:])
     axes[2].set_xlabel("frequency (GHz), 23 to 25 GHz band shaded")
     axes[2].set_xlim(1, 60)
-    axes[0].set_title("Haavi S-parameters at the five corners, extracted core")
+    axes[0].set_title(f"Haavi S-parameters at the five corners, {state} state, extracted core")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
-    footnote(figure, "sparam")
-    save(figure, "sparams.png")
+    footnote(figure, bench)
+    save(figure, name)
 
 
 def plot_stability():
@@ -172,7 +175,8 @@ def plot_wake():
     save(figure, "wake.png")
 
 
-plot_sparams()
+plot_sparams("sparam", "high-gain", "sparams.png")
+plot_sparams("sparam_low", "low-gain", "sparams_low.png")
 plot_stability()
 plot_noise()
 plot_wake()
