@@ -10,7 +10,7 @@ vstep stepp 0 pwl(0 0 5n 0 5.1n {vlogic} 135n {vlogic} 135.1n 0)
 
 .control
 set num_threads=1
-tran 1p 265n 0 4p
+tran 1p 265n 0 5p
 write step_tone.raw
 .endc
 .end

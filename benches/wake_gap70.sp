@@ -8,7 +8,7 @@ ven enp 0 pwl(0 {vlogic} 1n {vlogic} 1.1n 0 71n 0 71.1n {vlogic})
 
 .control
 set num_threads=1
-tran 1p 301n 0 4p
+tran 1p 301n 0 5p
 write wake.raw
 .endc
 .end

@@ -8,7 +8,7 @@ ven enp 0 pwl(0 0 5n 0 5.1n {vlogic})
 
 .control
 set num_threads=1
-tran 1p 235n 0 4p
+tran 1p 235n 0 5p
 write wake.raw
 .endc
 .end

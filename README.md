@@ -1,6 +1,6 @@
 # Haavi
 
-Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar and short-range radio. Two identical npn13G2 fT-doubler cascode stages carry the gain. A beta-helper mirror biases both stages from a 20 uA reference, and an enable block on sg13_hv devices powers the macro down to below a microamp and wakes it within 66 ns of a rising enable. Every block is a hand-written ngspice netlist at transistor level on the PDK's devices.
+Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar and short-range radio. Two identical npn13G2 fT-doubler cascode stages carry the gain. A beta-helper mirror biases both stages from a 20 uA reference, and an enable block on sg13_hv devices powers the macro down to below a microamp and wakes it within 71 ns of a rising enable. A gstep pin selects a low-gain state about 10 dB below the default high-gain state, for strong signals. Every block is a hand-written ngspice netlist at transistor level on the PDK's devices.
 
 ```
                      vdd                  vdd
@@ -8,19 +8,21 @@ Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar
                      Ld1                  Ld2
                       |                    |
  rfin --Lg-- [stage 1] ---- ld1 ---- [stage 2] ---- ld2 -- Cout -- rfout
-              |  |  |  \              |  |  |  \
-            vb1 vb2 vcas rtn1       vb1 vb2 vcas rtn2 --ret-- vss
-               \   |   /
+              |  |  |  \  \ gs, gf     |  |  |  \
+            vb1 vb2 vcas rtn1 |      vb1 vb2 vcas rtn2 --ret-- vss
+               \   |   /       |
                 [ bias ] <------ irefi <--[ enable ]<---- iref (20 uA from vdd)
-                   ^  pd, pdb, qc              ^
-                   +---------------------------+---- en (1.2 V CMOS)
+                   ^  pd, pdb, qc  vcas -->  ^   ^
+                   +-------------------------+---+---- en, gstep (1.2 V CMOS)
 ```
 
-Each stage is an fT doubler: Q1 takes the input on its base and, as an emitter follower, drives Q2's base through a cap_cmim, and both collectors join under the cascode Q3. An rppd and cap_cmim shunt feedback from the cascode collector to Q1's base sets the real part of the input, and an L-match (the external Lg and a shunt cap_cmim) brings it to 50 ohm. The coils (Q of 12 at 24 GHz, Lg 0.49 nH, Ld1 0.40 nH, Ld2 0.60 nH, set once in cells/match.sp) and the return straps are lumped models outside the core.
+Each stage is an fT doubler: Q1 takes the input on its base and, as an emitter follower, drives Q2's base through a cap_cmim, and both collectors join under the cascode Q3. An rppd and cap_cmim shunt feedback from the cascode collector to Q1's base sets the real part of the input, and the external Lg with the series input cap_cmim brings it to 50 ohm. The coils (Q of 12 at 24 GHz, Lg 0.49 nH, Ld1 0.40 nH, Ld2 0.60 nH, set once in cells/match.sp) and the return straps are lumped models outside the core. An RC snubber on each stage output keeps K above 1 up to 60 GHz and, with a 0.5 pF Cout, brings the output toward 50 ohm.
+
+The gain step is taken in stage 1. A steering pair of two npn13G2 (twice Q3's emitters) sits beside Q3 on the cascode emitter node, with its collectors on vdd and its bypassed base fed from gs. With gs at vcas the pair takes two thirds of the signal current to the supply, and a second shunt feedback branch, switched on by an hv pmos on the vdd side (gf low), holds the stage's input resistance where the fixed Lg matches it. Stage 2 is the same cell with gs on vss and gf on vdd, so it stays in the high-gain state.
 
 The bias mirrors the 20 uA reference, through hv nmos and pmos mirrors, into one reference unit per line: an npn13G2 of one emitter against the twenty emitters that the two stages hang on the line, with its own cascode on vcas. A loop helper closes the beta-helper loop through a twin of the stage base feeds. An identical line driver, whose base is filtered by a 34 ns RC, drives the line, so the filter carries no stage base current. In power-down every mirror node is clamped and a 6.5 MOhm rhigh divider holds vcas at 0.6 of vdd.
 
-The enable block translates en to the vdd domain with a current-limited hv nmos input stage, opens iref with a series switch, and drives pd and pdb. On a rising en its one-shot (an rppd and a 1 pF cap_cmim, reset within 5.2 ns of en falling) gives a quick-charge pulse of 54 to 91 ns over the corners. During the pulse pmos switches in the bias short each filter resistor and the equal resistor in the loop helper's base, so that every line is within 1 mV of its final value when the pulse ends.
+The enable block translates en to the vdd domain with a current-limited hv nmos input stage, opens iref with a series switch, and drives pd and pdb. On a rising en its one-shot (an rppd and a 1 pF cap_cmim, reset within 5.2 ns of en falling) gives a quick-charge pulse of 54 to 91 ns over the corners. During the pulse pmos switches in the bias short each filter resistor and the equal resistor in the loop helper's base, so that every line is within 1 mV of its final value when the pulse ends. gstep is translated by a latch with no static current, whose second pull-down takes gstep on its source and en on its gate, and is held in the high-gain state in power-down. It drives gf and, from vcas, gs.
 
 ## Ports
 
@@ -29,6 +31,7 @@ The enable block translates en to the vdd domain with a current-limited hv nmos 
 | rfin | in | 50 ohm RF input, DC-blocked inside stage 1 |
 | rfout | out | 50 ohm RF output through Cout |
 | en | in | 1.2 V CMOS enable, high is active |
+| gstep | in | 1.2 V CMOS gain step, high selects the low-gain state, may change while active or in power-down |
 | iref | in | 20 uA reference current, fed from vdd, opened in power-down |
 | vdd | supply | 2.3 to 2.5 V |
 | vss | supply | ground |
