@@ -58,7 +58,7 @@ signoff: setup extract
 # each block's shortest bench at the crossings that the corners leave out, outside CI
 CROSSINGS := ss_cold_high,ss_hot_high,ff_hot_low,ff_cold_low,passive_fast_hbt_slow,passive_slow_hbt_fast
 crossings: setup extract
-	@for bench in stages bias_loop enable settle sparam noise dcop; do \
+	@for bench in stages stages_low bias_loop enable settle step sparam sparam_low noise dcop; do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench || exit 1; done
 
 ci: test signoff

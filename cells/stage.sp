@@ -21,8 +21,9 @@ xrcas vcas b3 vss rppd w=0.5u l=2u        $ 1.2 k, isolates the two stages on vc
 xccas b3 rtnc cap_cmim w=20u l=20u        $ 0.6 pF
 
 * gain step, steering pair beside q3
-* With gs at vcas the pair takes two thirds of the signal current to vdd. With gs at
-* vss it is off, and its emitters only add junction capacitance to x.
+* With gs at vcas the pair takes 53 to 65 percent of the current at x to vdd over the corners
+* (two thirds by emitter count, less the drop of its base current). With gs at vss it is off,
+* and its emitters only add junction capacitance to x.
 xq4a vdd b4 x vss npn13G2 Nx=10           $ twice q3's emitters, about 9.5 db less gm
 xq4b vdd b4 x vss npn13G2 Nx=10
 xrgs gs b4 vss rppd w=1u l=2u             $ 580 ohm, half of xrcas for twice the base current
