@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete failing case by hand calculation. The table keeps the case, its severity, the fix and the bench and figure that cover it. Figures quoted here are schematic figures from the ``signoff run signoff/haavi.toml`` that the README's results come from, unless another run is named.
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete failing case by hand calculation. The table keeps the case, its severity, the fix and the bench and figure that cover it. Figures in the first three sections are schematic figures of the first circuit, from its clean-clone ``.ci/run``, unless another run is named. The later sections name their runs.
 
 Findings on the plan
 --------------------
@@ -43,7 +43,7 @@ Findings on the plan
    * - 6
      - The extracted rows would see only the stage and bias layouts, and capacitance-only extraction misses the return inductance.
      - blocks sign-off
-     - Closed. Every macro deck includes the flat extracted core of ``make extract``, and the stage and bias benches take the extracted stage and bias. Each emitter return and each cascode bypass return leaves the core on its own strap and port, modelled from its drawn size (6.0 pH and 0.065 ohm, 2.4 pH and 0.050 ohm).
+     - Closed. Every macro deck includes the flat extracted core of ``make extract``, and the stage and bias benches take the extracted stage and bias. Each emitter return and each cascode bypass return leaves the core on its own strap and port, modelled from its drawn size (6.0 pH and 0.065 ohm, 2.4 pH and 0.050 ohm on the core before the gain step, 2.6 pH and 0.033 ohm for the redrawn cascode and steering bypass return).
      - every locked row on the extracted core at five corners and over mismatch (README results), and one run with every return inductance doubled (below)
    * - 7
      - A matched feedback stage adds 0.26 to 0.30 to F, so the macro could reach 6.0 to 6.7 dB at ss_hot.
@@ -116,6 +116,15 @@ Port changes
    * - enable
      - ``vb1r``, ``vb1``, ``vb2r`` and ``vb2`` removed.
      - The quick-charge switches moved into the bias, next to the filter resistors that they short (see the note on the wake-up attempts).
+   * - stage
+     - ``gs``, ``gf`` and ``vdd`` added.
+     - The steering pair's base feed, the switched feedback's gate, and the steering collectors with the switch's well. Stage 2 ties gs to vss and gf to vdd in the core.
+   * - enable
+     - ``gstep``, ``vcas``, ``gs`` and ``gf`` added.
+     - The gain-step translator drives gf in the vdd domain and gs between vss and vcas, the level of Q3's base.
+   * - core, haavi
+     - ``vcas``, ``gs`` and ``gf`` added to the core, ``gstep`` to the macro.
+     - The enable needs vcas for the steering level, and stage 1 takes gs and gf from the enable.
 
 Stage noise and the match mechanism
 -----------------------------------
@@ -157,7 +166,7 @@ The shares are of the output noise without the source's own noise. The poly resi
 Review of the first circuit
 ---------------------------
 
-Figures are extracted figures from ``signoff run signoff/haavi.toml`` on the drawn core, as in the README, unless a run outside CI is named.
+Figures are extracted figures from the whole ``make signoff`` run on commit 8aceb55, on the drawn core before the gain step, unless a run outside CI is named.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +218,8 @@ The coils were retuned once on the extracted core at tt, from Lg 0.47 nH, Ld1 0.
 Doubled return inductance
 -------------------------
 
+This run and the crossings below were made on the drawn core before the gain step.
+
 One run outside CI on the extracted core (sparam, stages and noise at the five corners) with every return inductance doubled (12.1 pH for rtn, 4.8 pH for rtnc) gave S21 of 22.56 dB or more (0.2 to 0.3 dB less), S11 of -11.8 dB or better, K of 2.82 or more, abs(delta) of 0.935 or less, stage K of 1.247 or more (higher than with the drawn values) and NF of 5.14 dB or less. Every row holds.
 
 Crossings
@@ -216,8 +227,12 @@ Crossings
 
 Each block's shortest bench ran once outside CI at the crossings of benches/crossings.toml (``make crossings``): slow at -40 C and at 85 C with 2.5 V, fast at 85 C and at -40 C with 2.3 V, and slow devices with fast passives and the HBT at wcs (2.3 V, -40 C) and the reverse (2.5 V, 85 C). On the schematic the first form of the vcr shift found no loop gain in bias_loop at ss, 85 C and 2.5 V (and at ss_hot), which led to the fix of R1. On the extracted core with the present bias every row holds at every crossing. The least margins were S21 22.74 dB, S11 -11.9 dB, K 2.64, abs(delta) 0.935, stage K 1.149 (slow passives with a fast HBT), NF 5.11 dB, bias loop phase margin 54.3 deg, line settling 123.4 ns, reference cascode Vce 0.45 V, the enable clamps released within 1.32 ns, and a greatest Vce of 1.488 V at ss, -40 C and 2.5 V, the crossing's own conditions. No case was made a row.
 
+The crossings were run again on the drawn core with the gain step (``make crossings`` on commit 6df8abc, which now adds stages_low, step and sparam_low). Every row holds at every crossing. The least margins were S21 18.40 dB and S11 -16.47 dB (slow at 85 C and 2.5 V), stage K 1.338 (fast at -40 C and 2.3 V), NF 5.22 dB (slow at 85 C and 2.5 V), bias loop phase margin 54.4 deg, line settling 123.2 ns, step time 57.7 ns, S21 step 9.60 dB, low-gain S11 -15.13 dB, low-gain and high-gain S22 -11.18 and -11.22 dB, and a greatest Vce of 1.446 V in either state (slow passives with a fast HBT at 2.5 V and 85 C). The stretch noise row of 5 dB, which the specification sets at tt, reads 5.22 dB at the slow, hot crossing.
+
 The model against the extracted macro
 -------------------------------------
+
+This section gives the figures of the run on commit 8aceb55, before the gain step. The gain step's section below gives those of the present design.
 
 The model bench (``benches/model.py``, a command bench over the stage, bias and enable blocks) simulates at each corner the two bare stages as two-ports with their bias lines carrying both stages, their noise against six source impedances at 24 GHz, one stage's gain compression from a settled start at six powers, and the bias lines settling after en rises. ``haavi.model`` cascades Lg, the core-level wiring on in, both stages, the load coils with the wiring on ld1 and ld2, Cout and the wiring on out (scikit-rf), combines the noise by Friis with each block taken at the source impedance that the blocks before it present, and applies a cubic per stage to its own input amplitude. The extracted macro's S-parameters are then simulated in the same run.
 
@@ -278,6 +293,177 @@ The band edges of the extracted macro agree with the model's within 8 MHz, and t
 
 The compression term is the weak part. One stage is driven from 50 ohm with the second stage's load, so its cubic misses the source impedance that the first stage presents (about 30 + j48 ohm at 24 GHz) and the first stage's own 0.15 dB. Against ``make compression`` on the extracted macro the model reads 0.8 dB high at tt (-20.96 against -21.78 dBm) and 1.1 dB high at ss_hot (-23.46 against -24.57 dBm). At ff_hot the stage expands before it compresses and reaches only 0.34 dB at the highest power, so the model's -14.6 dBm there is an extrapolation. A stepped sweep in one transient read up to 0.15 dB less compression than settled starts, because the bias drifts with the drive, so the model takes settled starts as the macro's record does. The wake term takes the error of each line at the end of the quick-charge pulse from an exponential fitted from 10 ns after the pulse, with its own time constant (35 ns on vb2, 53 ns on vb1 at tt), and agrees with the settle bench within 1 ns at every corner (93.8 against 93.5 ns at tt). The fit holds its time constant between 1 percent and 10 times the fitted span, because a line that has already settled leaves only noise to fit, and under the planted base-feed swap an unbounded fit at ff_cold returned a negative time constant and stopped the model.
 
+Review of the drawn core and the model
+--------------------------------------
+
+The cases were found on the drawn core before the gain step (commit 92b997c). The runs that cover them are those of the whole ``make signoff`` run on commit 6df8abc unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - Fix or decision
+     - Covered by
+   * - D1
+     - S11 of -11.23 dB at ss_hot, set at the 25 GHz edge by a match dip near 21.5 GHz.
+     - The coils stay as retuned. The shunt arm xcsh is removed, because the drawn wiring on b1 already gives the stage the input capacitance that centres the match, and xcin grows from 0.6 to 0.73 pF. Grids of xcsh and xcin in both gain states chose the values (see the note on the steering and the match).
+     - row s11_centred (at most -12 dB, high-gain state, every corner): -15.88 dB at ss_hot, -19.43 dB or better elsewhere. NF stays within its row: 5.28 dB at ss_hot against 5.17 dB before, 4.04 dB at tt.
+   * - D2
+     - S22 of -7.54 dB at the worst corner.
+     - The output snubber is made 160 ohm and 0.22 pF (from 330 ohm and 0.1 pF), which loads the output toward 50 ohm, and Cout falls from 1 to 0.5 pF. Ld2 is unchanged.
+     - rows s22 and s22_low (at most -10 dB in band at every corner in each state): -11.17 and -11.12 dB at ss_hot. Met, so no attempt record is needed.
+   * - D3
+     - Substrate taps 25 to 45 um from Q1, and a 24.5 fF e1 wire.
+     - Eight ptap1 cells sit in the gaps between the npn13G2 columns of the stage, 0.3 um from each device's edge, so every point of each emitter is within 7.2 um of a tap. The e1 wire is a short TopMetal1 link from Q1's emitter to the xcc plate.
+     - layout/stage.py (TAPS); e1 extracts to 11.0 fF on the drawn core; drc and lvs of signoff/core.toml
+   * - D4
+     - layout/bias.py assigns tracks and searches lanes.
+     - Not changed with the gain step. It belongs to the drawing of the whole macro.
+     - open
+   * - D5
+     - Antenna and density rules not run, enable not drawn.
+     - Not changed with the gain step. It belongs to the drawing of the whole macro.
+     - open
+   * - D6
+     - One mode with 10 to 14 dB more gain than asked.
+     - The low-gain state below.
+     - the low-gain rows below
+
+The gain step
+-------------
+
+Each stage carries a steering pair (two npn13G2 of Nx = 10, twice Q3's emitters) on node x beside Q3, with its collectors on vdd and its base b4 fed from gs through 580 ohm and bypassed by 0.6 pF to the cascode bypass return. Stage 1 alone switches, because the signal at ld1 sets the compression. With gs at vcas the pair takes 53 to 65 percent of the current at x over the corners (dcop, ``stage1_steered_low``). Steering alone raised stage 1's input resistance beyond what the fixed Lg matches (low-gain S11 -5.0 to -8.7 dB in three attempts), so a second shunt feedback branch (190 ohm and a 30 um hv pmos switch in series, 0.22 pF to b1) is switched on with it. Its switch sits on the vdd side with its well on vdd, its b1 side DC-blocked and bled to vdd through 20 kohm, and its gate fed through 20 kohm so that it follows the channel at 24 GHz. The two mechanisms leave stage 1's input nearly where it was (see the notes on the steering and the match and on the switch's capacitance).
+
+The enable translates gstep with a latch that has no static current: one pull-down takes gstep on its gate, the other gstep on its source and en on its gate, so it conducts only while the macro is enabled and gstep is low. A NAND with pdb gives gf, and an inverter supplied from vcas gives gs, so power-down holds the high-gain state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure, low-gain state
+     - Limit
+     - Least
+     - tt
+     - Greatest
+   * - S21 step at 24 GHz, high-gain less low-gain (dB)
+     - 8 to 14
+     - 9.29 (ss_hot)
+     - 10.97
+     - 11.92 (ff_cold)
+   * - S21 step over ten mismatch samples at tt (dB)
+     - 8 to 14
+     - 10.29
+     -
+     - 11.97
+   * - S11, 23 to 25 GHz (dB)
+     - at most -9
+     - -23.43
+     - -21.74
+     - -14.56 (ss_hot)
+   * - S22, 23 to 25 GHz (dB)
+     - at most -10
+     - -14.26
+     - -12.61
+     - -11.12 (ss_hot)
+   * - Rollett K, 1 to 60 GHz, least
+     - above 1
+     - 9.46 (ff_cold)
+     - 12.17
+     -
+   * - abs(delta), 1 to 60 GHz, greatest
+     - below 1
+     -
+     - 0.930
+     - 0.945 (ff_cold)
+   * - K of each stage two-port, least
+     - above 1
+     - 1.33 (ff_cold, stage 2)
+     - 1.43
+     -
+   * - NF at 24 GHz (dB)
+     - at most 8
+     - 8.01 (ff_cold)
+     - 9.49
+     - 10.66 (ff_hot), missed
+   * - Input P1dB, model (dBm)
+     - at least -15
+     - -17.21 (ss_cold), missed
+     - -13.59
+     - -9.17 (ff_hot)
+   * - Model S21 against the extracted macro (dB)
+     - at most 0.5
+     -
+     - 0.000
+     - 0.001
+   * - Supply current (mA)
+     - at most 12 at tt
+     -
+     - 10.02
+     -
+   * - Power-down current with gstep high (uA)
+     - at most 2 at ff_hot
+     -
+     -
+     - 0.977
+   * - Greatest npn13G2 Vce at 2.5 V and 85 C (V)
+     - at most 1.5
+     -
+     - 1.408
+     - 1.437
+   * - Step time, lines and stage 1's bases within 1 mV (ns)
+     - at most 100
+     - 34.7 (ff_cold)
+     - 45.6
+     - 60.8 (ss_hot)
+   * - Step with a -40 dBm tone, output within 1 dB (ns)
+     - at most 100 at ss_hot
+     -
+     -
+     - 35.6 (rising), 2.7 (falling)
+   * - Wake-up with gstep high (ns)
+     - at most 200 at ss_hot
+     -
+     -
+     - 70.5
+   * - gstep edge to gf and gs at their midpoints (ns)
+     - at most 20
+     - 2.89 (ff_cold)
+     - 4.49
+     - 6.67 (ss_hot)
+
+In the high-gain state every row of the specification holds with the steering pair and the switch off and in place (README results). The steering pair's base sits at vss in the high-gain state, so its base-emitter junction is reverse biased by 0.94 to 1.34 V (dcop ``stage1_steer_vbe_reverse_v`` at 2.5 V and 85 C, the largest in power-down), under the model card's vbe_max of 1.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - Fix or decision
+     - Covered by
+   * - G1
+     - No sg13_hv switch is both on and off at 24 GHz in series with the feedback.
+     - The step steers current with the npn pair. Steering alone failed the low-gain match, so a switched feedback branch was added as the plan allows it, with its switch's resistance and capacitance in both states in the runs that sized it: 30 um, 160 to 310 ohm on and 11 fF a side off, its gate through 20 kohm. A 60 um switch with a stiff gate cost 3 dB of high-gain S21 and left the low-gain S11 near -5 dB.
+     - high-gain NF 5.28 dB and S11 -15.88 dB at ss_hot (rows nf and s11_centred); low-gain rows s11_low and s21_step
+   * - G2
+     - A low-gain window held in absolute terms would need a step the match cannot give.
+     - The step is held against the same corner's high-gain S21. Low-gain S11 at ss_hot and ff_cold was run first for every candidate (notes on the steering and the match and on the low-gain noise).
+     - row s21_step (9.29 to 11.92 dB) and s11_low (-14.56 dB at ss_hot, -19.93 dB at ff_cold)
+   * - G3
+     - A switch at b1's level does not turn on at ss_cold.
+     - The feedback switch is a pmos on the vdd side, with its well on vdd, a DC block toward b1 and its b1 side bled to vdd, so it sees the full supply as gate drive at every corner.
+     - s21_step at ss_cold (10.36 dB) and the enable crossing row enable_step_crossing (4.36 ns at ss_cold and 2.5 V)
+   * - G4
+     - Input P1dB of -10 dBm is beyond stage 1's follower.
+     - The low-gain row is -15 dBm from the model, with the measured record beside it. It is missed at ss_cold and ss_hot, where stage 2's Q1 saturates at a small swing because x sits near its base at the slow corners. Three attempts are recorded in the note on the low-gain compression.
+     - row ip1db_low (-17.21 dBm at ss_cold, listed in signoff/pending); ``make compression`` (doc/records/compression.csv)
+   * - G5
+     - CI over its CPU budget with the model in both states rerun by the base-feed fault.
+     - The low-gain model is a bench of its own (model_low), and the model's noise and wake terms are another (model_noise), so the faults rerun neither compression term. The step time comes from a tone-free deck at a 20 ps step at every corner, and one tone deck at ss_hot. The line-settling deck stops at 350 ns (600 ns before; 93.23 against 93.15 ns at tt, 111.92 against 111.95 ns at ss_cold), the supply deck's wake at 230 ns, and the tone decks take a 5 ps largest step (against 4 ps at tt and ss_hot: wake 48.09 against 48.03 ns and 67.23 against 67.10 ns, gain 20.831 against 20.873 dB and 17.867 against 17.961 dB, in 74 percent of the time).
+     - the clean-clone ``.ci/run``, whose CPU time the README gives
+
 Planted faults
 --------------
 
@@ -292,16 +478,30 @@ Planted faults
    * - base_feeds_swapped
      - circuit and layout
      - Q1's base is fed from vb2 and Q2's from vb1 in the stage schematic and the drawn stage alike, so LVS still matches.
-     - idd_on (29.8 mA at tt). The model moves with it: at tt the model's S21 rises from 24.84 to 29.16 dB and its NF from 3.96 to 5.55 dB, and at ss_hot its NF reaches 7.08 dB, which fails the project's row model_nf (fault base_feeds_swapped_model). The model still agrees with the faulty macro within 0.003 dB, as it should.
+     - idd_on (29.8 mA at tt)
+   * - base_feeds_swapped_model
+     - circuit and layout
+     - The same patch, aimed at the model's row model_nf.
+     - Not caught, a listed miss in signoff/pending. The model's stage decks find no operating point under the fault at ss_hot and ff_hot, and at the other corners the model's NF stays at 5.29 dB or less. Before the gain step this entry was caught at ss_hot (7.08 dB). See the note on the base-feed fault in the model.
    * - one_shot_rc_tenth
      - circuit
      - The one-shot resistor is cut to a tenth, so the quick-charge pulse ends before the lines are charged.
-     - line_settle (225 to 342 ns over the corners)
+     - line_settle (225 to 312 ns over the corners)
+   * - one_shot_rc_tenth_model
+     - circuit
+     - The same patch, aimed at the model's line-settling term.
+     - model_line_settle (231 to 364 ns over the corners), the fault that moves a figure of the model
+   * - steering_off
+     - circuit
+     - The core's gs is tied to vss at the macro level in place of the enable's gs, so stage 1's steering pair stays off and only the switched feedback steps the gain.
+     - s21_step (3.1 to 5.7 dB over the corners against at least 8 dB)
    * - reference_emitter
      - layout
      - A reference unit is drawn with another emitter length than its schematic.
      - lvs of the core's configuration
    * - logic
      - none
-     - Haavi has no clocked or synthesisable logic. The enable block is a level translator with a one-shot of devices, simulated in every macro deck, so no logic bench, flow or logic fault applies.
+     - Haavi has no clocked or synthesisable logic. The enable block is a level translator with a one-shot and a gain-step latch of devices, simulated in every macro deck, so no logic bench, flow or logic fault applies.
      - nothing to catch
+
+The figures are those of the whole ``make signoff`` run on commit 6df8abc.
