@@ -29,6 +29,8 @@ LAYERS = {
     "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+CUT = 0.19
 LABEL = 25
 
 
@@ -61,6 +63,27 @@ def rect(cell, name, x1, y1, x2, y2):
     box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
     cell.shapes(layer(cell.layout(), name)).insert(box)
     return box
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def square(cell, name, x, y, size):
+    return rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cut(cell, bottom, x, y, upper_pad=0.4):
+    """One via from `bottom` to the metal above it, with a landing pad on each."""
+    upper = METALS[METALS.index(bottom) + 1]
+    if bottom == "Metal5":
+        square(cell, "TopVia1", x, y, 0.42)
+        square(cell, "Metal5", x, y, 0.8)
+        square(cell, "TopMetal1", x, y, 1.7)
+        return
+    square(cell, CUTS[bottom], x, y, CUT)
+    square(cell, bottom, x, y, 0.3 if bottom == "Metal1" else 0.4)
+    square(cell, upper, x, y, upper_pad)
 
 
 def via(cell, bottom, top, x, y, columns=2, rows=2):
