@@ -3,13 +3,17 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 CONFIGS := signoff/core.toml signoff/haavi.toml
 BENCHES := sparam stages noise dcop supply wake bias_loop
-GDS := build/gds/core.gds
-EXTRACTED := build/extracted/core.spice
+GDS := build/gds/top.gds
+EXTRACTED := build/extracted/top.spice
+LEF := build/lef/top.lef
 JOBS ?= 2
+# Eight ngspice runs at once take about a third more CPU time each than four on the
+# design machines, so the whole sign-off runs four at a time, or fewer on a smaller machine.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -lt 4 ] && echo $$n || echo 4)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup records test gds extract returns main signoff ci pending png crossings compression \
-	temperature touchstone plots figures
+.PHONY: setup records test gds extract lef antenna density returns main signoff ci pending png crossings \
+	compression temperature touchstone plots figures
 
 setup: $(VENV)/.done
 
@@ -29,31 +33,47 @@ $(VENV)/.records: $(VENV)/.done
 test: setup
 	$(VENV)/bin/pytest -q tests
 
-# layout of the core, and the flat netlist that the macro decks simulate
+# layout of the macro, and the flat netlist that the macro decks simulate
 gds: $(GDS)
 
-$(GDS): $(wildcard layout/*.py) cells/stage.sp cells/bias.sp cells/core.sp cells/match.sp
-	$(PYTHON_EXE) layout/core.py
+LAYOUT_CHECKS := layout/lef.py layout/antenna.py layout/density.py layout/png.py layout/returns.py
+
+$(GDS): $(filter-out $(LAYOUT_CHECKS),$(wildcard layout/*.py)) $(wildcard cells/*.sp)
+	$(PYTHON_EXE) layout/top.py
 
 extract: $(EXTRACTED)
 
 $(EXTRACTED): $(GDS) signoff/core.toml
-	signoff extract signoff/core.toml core
+	signoff extract signoff/core.toml top
+
+# abstract of the macro for a chip's floorplan
+lef: $(LEF)
+
+$(LEF): $(GDS) layout/lef.py layout/kit.py
+	$(PYTHON_EXE) layout/lef.py $(GDS) top $@
+
+# the kit's antenna rules on the macro, where a violation fails the target
+antenna: $(GDS)
+	$(PYTHON_EXE) layout/antenna.py $(GDS) top build/antenna/top
+
+# the kit's density rules on the macro, reported only because the chip's fill sets the density
+density: $(GDS)
+	$(PYTHON_EXE) layout/density.py $(GDS) top build/density/top
 
 # return models from the drawn straps, committed as cells/returns.sp
 returns:
 	$(PYTHON_EXE) layout/returns.py
 
 png: $(GDS)
-	$(PYTHON_EXE) layout/png.py $(GDS) doc/core.png
+	$(PYTHON_EXE) layout/png.py $(GDS) top doc/top.png
 
 # every bench at the typical corner, one after another
 main: setup extract
 	@for bench in $(BENCHES); do signoff sim signoff/haavi.toml $$bench --corner tt || exit 1; done
 
 # every configuration, whole; a failed or broken one fails the target after the rest have run
-signoff: setup extract
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+signoff: setup extract lef
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
 
 # each block's shortest bench at the crossings that the corners leave out, outside CI
 CROSSINGS := ss_cold_high,ss_hot_high,ff_hot_low,ff_cold_low,passive_fast_hbt_slow,passive_slow_hbt_fast
@@ -61,7 +81,7 @@ crossings: setup extract
 	@for bench in stages stages_low bias_loop enable settle step sparam sparam_low noise dcop; do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench || exit 1; done
 
-ci: test signoff
+ci: test signoff antenna density
 
 # power-swept gain at 24 GHz in both gain states beside the models' compression points, recorded in doc/records, outside ci
 COMPRESSION_CORNERS := tt,ss_hot

@@ -176,10 +176,10 @@ def wake_term() -> float:
 
 
 def linear_chain(plot) -> tuple[np.ndarray, list]:
-    """The macro's chain of two-ports from the stage deck's raw file, with the core's own wiring."""
+    """The macro's chain of two-ports from the stage deck's raw file, with the wiring of the drawn top cell."""
     freq = plot["frequency"].real
     stage1, stage2, cout = two_port(plot, 1, 2), two_port(plot, 3, 4), two_port(plot, 5, 6)
-    wiring = core_wiring(capacitors(ROOT / "build/extracted/core.spice", "core"),
+    wiring = core_wiring(capacitors(ROOT / "build/extracted/top.spice", "top"),
                          capacitors(NETLIST, "stage"))
     print(f"wiring_in_ff = {1e15 * wiring.rf_in:.2f}")
     print(f"wiring_ld1_ff = {1e15 * wiring.ld1:.2f}")

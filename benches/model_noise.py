@@ -1,20 +1,17 @@
 import sys
 
-from model import ROOT, chain_nf_db, linear_chain, raw, simulate, spiceinit, stage_noise, wake_term
+from model import ROOT, chain_nf_db, linear_chain, raw, simulate, spiceinit, stage_noise
 
 
 def main() -> None:
     spiceinit()
-    for name in ("stages", "noise", "settle"):
+    for name in ("stages", "noise"):
         simulate(name, ROOT / "benches/model" / f"{name}.sp")
 
     # noise at 24 ghz, friis over every block of the chain
     freq, chain = linear_chain(raw("stages.raw"))
     noise = {"stage 1": stage_noise(1), "stage 2": stage_noise(2)}
     print(f"nf_24g_db = {chain_nf_db(freq, chain, noise):.3f}")
-
-    # first-order wake term of the bias lines
-    print(f"line_settle_ns = {1e9 * wake_term():.2f}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 .include cells/coil.sp
 .include cells/match.sp
 .include cells/returns.sp
-.include build/extracted/core.spice
+.include build/extracted/top.spice
 .include cells/haavi.sp
 
 vsup vdd 0 {vdd}

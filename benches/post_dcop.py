@@ -49,17 +49,16 @@ def vce(raw, terminals):
 
 
 def named(block, device):
-    """A core device by its schematic path; the flat extracted core joins the levels with '_'."""
-    for name in (f"xdut.xcore.{block}.{device}.qnpn13g2", f"xdut.xcore.{block}_{device}.qnpn13g2"):
-        if name in terminals:
-            return name
-    sys.exit(f"no device {block}.{device} in the expanded netlist")
+    """A core device by its schematic path; the flat extracted top joins the levels with '_'."""
+    name = f"xdut.xt.xc_{block}_{device}.qnpn13g2"
+    if name not in terminals:
+        sys.exit(f"no device {block}.{device} in the expanded netlist")
+    return name
 
 
 def steering_pair(stage):
     """The two devices on the stage's b4, found by their base because the layout may rename them."""
-    bases = (f"xdut.xcore.xs{stage}.b4", f"xdut.xcore.xs{stage}_b4")
-    pair = [device for device, (_, base, _) in terminals.items() if base in bases]
+    pair = [device for device, (_, base, _) in terminals.items() if base == f"xdut.xt.xc_xs{stage}_b4"]
     if len(pair) != 2:
         sys.exit(f"stage {stage} has {len(pair)} npn13G2 on b4, where the steering pair has two")
     return pair
@@ -99,7 +98,7 @@ print(f"ref_offset_max_v = {worst(offsets, 'max'):.4f}")
 vce_low, plot_low = vce("dcop_low.raw", terminals)
 level = lambda plot, name: float(plot[f"v({name})"].real[0])
 vdd = level(plot_low, "vdd")
-gf, gs, vcas, pd = (level(plot_low, f"xdut.{net}") for net in ("gf", "gs", "vcas", "pd"))
+gf, gs, vcas, pd = (level(plot_low, f"xdut.xt.{net}") for net in ("gf", "gs", "vcas", "pd"))
 if not (gf < 0.1 * vdd and abs(gs - vcas) < 0.1 and pd < 0.1 * vdd):
     sys.exit(f"the low-gain operating point is not active and low-gain "
              f"(gf {gf:.3f} V, gs {gs:.3f} V, vcas {vcas:.3f} V, pd {pd:.3f} V)")

@@ -15,12 +15,12 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 
 edge = wake_edge(time, plot["v(en)"].real)
 
-traces = {line: plot[f"v(xdut.{line})"].real for line in LINES}
+traces = {line: plot[f"v(xdut.xt.{line})"].real for line in LINES}
 settle = max(line_settle_time(time, traces[line], edge, TOLERANCE) for line in LINES)
 print(f"settle_ns = {1e9 * settle:.2f}")
 
 # lines at the end of the quick-charge pulse against their final value
-pulse_end = quick_charge_end(time, plot["v(xdut.qc)"].real, vdd, edge)
+pulse_end = quick_charge_end(time, plot["v(xdut.xt.qc)"].real, vdd, edge)
 print(f"qc_pulse_ns = {1e9 * (pulse_end - edge):.2f}")
 for line in LINES:
     trace = traces[line]

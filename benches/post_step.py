@@ -8,11 +8,11 @@ from haavi.runlog import check_operating_points
 from haavi.settling import step_edges, window_settle_time
 
 NODES = {
-    "b1": "xdut.xcore.xs1_b1",
-    "b2": "xdut.xcore.xs1_b2",
-    "vb1": "xdut.vb1",
-    "vb2": "xdut.vb2",
-    "vcas": "xdut.vcas",
+    "b1": "xdut.xt.xc_xs1_b1",
+    "b2": "xdut.xt.xc_xs1_b2",
+    "vb1": "xdut.xt.vb1",
+    "vb2": "xdut.xt.vb2",
+    "vcas": "xdut.xt.vcas",
 }
 TOLERANCE = 1e-3
 GUARD = 1e-9
@@ -34,9 +34,9 @@ def at(name, moment):
 
 
 # each window must end in its own gain state
-gf_low, gs_low = at("v(xdut.gf)", windows["rise"][1]), at("v(xdut.gs)", windows["rise"][1])
-gf_high, gs_high = at("v(xdut.gf)", windows["fall"][1]), at("v(xdut.gs)", windows["fall"][1])
-vcas_low = at("v(xdut.vcas)", windows["rise"][1])
+gf_low, gs_low = at("v(xdut.xt.gf)", windows["rise"][1]), at("v(xdut.xt.gs)", windows["rise"][1])
+gf_high, gs_high = at("v(xdut.xt.gf)", windows["fall"][1]), at("v(xdut.xt.gs)", windows["fall"][1])
+vcas_low = at("v(xdut.xt.vcas)", windows["rise"][1])
 if not (gf_low < 0.1 * vdd and abs(gs_low - vcas_low) < 0.1):
     sys.exit(f"no low-gain state after gstep rose (gf {gf_low:.3f} V, gs {gs_low:.3f} V, vcas {vcas_low:.3f} V)")
 if not (gf_high > 0.9 * vdd and abs(gs_high) < 0.1):

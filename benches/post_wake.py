@@ -28,9 +28,9 @@ available = 0.5 * src[t_src >= t_src[-1] - SETTLED].mean()
 print(f"gain_db = {float(tone_gain_db(out[tail].mean(), available)):.3f}")
 
 # lines at the end of the quick-charge pulse against their final value
-pulse_end = quick_charge_end(time, plot["v(xdut.qc)"].real, vdd, edge)
+pulse_end = quick_charge_end(time, plot["v(xdut.xt.qc)"].real, vdd, edge)
 print(f"qc_pulse_ns = {1e9 * (pulse_end - edge):.2f}")
 at_end = np.searchsorted(time, pulse_end)
 for line in ("vb1", "vb2"):
-    trace = plot[f"v(xdut.{line})"].real
+    trace = plot[f"v(xdut.xt.{line})"].real
     print(f"{line}_error_mv = {1e3 * abs(trace[at_end] - trace[-1]):.3f}")

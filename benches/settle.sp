@@ -2,8 +2,12 @@ Haavi bias line settling after a rising en, from a settled off state, no tone
 .include cells/coil.sp
 .include cells/match.sp
 .include cells/returns.sp
-.include build/extracted/core.spice
+.include build/extracted/top.spice
 .include cells/haavi.sp
+
+* KLU solves the extracted macro 10 to 20 percent faster than the default solver, with the same
+* figures to the last printed digit at tt. The supply and step decks find no operating point with it.
+.option klu
 
 vsup vdd 0 {vdd}
 ven enp 0 pwl(0 0 5n 0 5.1n {vlogic})
@@ -15,7 +19,7 @@ xdut rfin rfout en gstep iref vdd 0 haavi
 rs rfin 0 50
 rl rfout 0 50
 
-.save v(en) v(xdut.qc) v(xdut.vb1) v(xdut.vb2)
+.save v(en) v(xdut.xt.qc) v(xdut.xt.vb1) v(xdut.xt.vb2)
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ Haavi gain step, gstep rising and falling while active, bias lines and stage 1 b
 .include cells/coil.sp
 .include cells/match.sp
 .include cells/returns.sp
-.include build/extracted/core.spice
+.include build/extracted/top.spice
 .include cells/haavi.sp
 
 * gstep rises at 5 ns and falls at 155 ns, each window 150 ns long, which covers the
@@ -17,8 +17,8 @@ xdut rfin rfout en gstep iref vdd 0 haavi
 rs rfin 0 50
 rl rfout 0 50
 
-.save v(gstep) v(xdut.gs) v(xdut.gf) v(xdut.vb1) v(xdut.vb2) v(xdut.vcas)
-.save v(xdut.xcore.xs1_b1) v(xdut.xcore.xs1_b2)
+.save v(gstep) v(xdut.xt.gs) v(xdut.xt.gf) v(xdut.xt.vb1) v(xdut.xt.vb2) v(xdut.xt.vcas)
+.save v(xdut.xt.xc_xs1_b1) v(xdut.xt.xc_xs1_b2)
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 .include cells/coil.sp
 .include cells/match.sp
 .include cells/returns.sp
-.include build/extracted/core.spice
+.include build/extracted/top.spice
 .include cells/haavi.sp
 
 .param en_on=0 ramp=1 wake=10u
@@ -15,4 +15,4 @@ xdut rfin rfout en gstep iref vdd 0 haavi
 rs rfin 0 50
 rl rfout 0 50
 
-.save v(vdd) v(en) v(xdut.pd) v(xdut.qc) i(vsup)
+.save v(vdd) v(en) v(xdut.xt.pd) v(xdut.xt.qc) i(vsup)

@@ -17,9 +17,9 @@ echo "idd_on_op = $&idd_on_op" >> supply.txt
 tran 1n 2u 0 1n
 let idd = -i(vsup)
 meas tran idd_off_tran avg idd from=1.8u to=2u
-meas tran pd_ramp_end find v(xdut.pd) at=1.2u
-meas tran pd_before_wake find v(xdut.pd) at=2u
-meas tran qc_peak_off max v(xdut.qc) from=0 to=2u
+meas tran pd_ramp_end find v(xdut.xt.pd) at=1.2u
+meas tran pd_before_wake find v(xdut.xt.pd) at=2u
+meas tran qc_peak_off max v(xdut.xt.qc) from=0 to=2u
 echo "idd_off_tran = $&idd_off_tran" >> supply.txt
 echo "pd_ramp_end = $&pd_ramp_end" >> supply.txt
 echo "pd_before_wake = $&pd_before_wake" >> supply.txt

@@ -2,7 +2,7 @@ Haavi supply current in the low-gain state, off and on, and power-up with en low
 .param step=1
 vstep stepp 0 {step*vlogic}
 .include benches/supply.inc
-.save v(xdut.gf)
+.save v(xdut.xt.gf)
 
 .control
 set num_threads=1
@@ -22,7 +22,7 @@ alterparam en_on=1
 reset
 op
 let idd_on_op = -i(vsup)
-let gf_on_op = v(xdut.gf)
+let gf_on_op = v(xdut.xt.gf)
 echo "idd_on_op = $&idd_on_op" >> supply.txt
 echo "gf_on_op = $&gf_on_op" >> supply.txt
 
@@ -30,9 +30,9 @@ echo "gf_on_op = $&gf_on_op" >> supply.txt
 tran 1n 2u 0 1n
 let idd = -i(vsup)
 meas tran idd_off_tran avg idd from=1.8u to=2u
-meas tran pd_ramp_end find v(xdut.pd) at=1.2u
-meas tran pd_before_wake find v(xdut.pd) at=2u
-meas tran qc_peak_off max v(xdut.qc) from=0 to=2u
+meas tran pd_ramp_end find v(xdut.xt.pd) at=1.2u
+meas tran pd_before_wake find v(xdut.xt.pd) at=2u
+meas tran qc_peak_off max v(xdut.xt.qc) from=0 to=2u
 echo "idd_off_tran = $&idd_off_tran" >> supply.txt
 echo "pd_ramp_end = $&pd_ramp_end" >> supply.txt
 echo "pd_before_wake = $&pd_before_wake" >> supply.txt
@@ -47,7 +47,7 @@ reset
 tran 20p 230n 0 20p
 let idd = -i(vsup)
 meas tran idd_on_tran avg idd from=180n to=230n
-meas tran gf_on_tran find v(xdut.gf) at=230n
+meas tran gf_on_tran find v(xdut.xt.gf) at=230n
 echo "idd_on_tran = $&idd_on_tran" >> supply.txt
 echo "gf_on_tran = $&gf_on_tran" >> supply.txt
 .endc

@@ -2,8 +2,12 @@
 .include cells/coil.sp
 .include cells/match.sp
 .include cells/returns.sp
-.include build/extracted/core.spice
+.include build/extracted/top.spice
 .include cells/haavi.sp
+
+* KLU solves the extracted macro 10 to 20 percent faster than the default solver, with the same
+* figures to the last printed digit at tt. The supply and step decks find no operating point with it.
+.option klu
 
 ren enp en 1k
 rstep stepp gstep 1k
@@ -19,4 +23,4 @@ rl rfout 0 50
 * 0.13 ns and the gain by 0.09 dB at most, in three quarters of the time.
 * Each wake deck stops 230 ns after its last en edge, which covers the 200 ns limit, the 20 ns
 * settled window and 10 ns more, so that a wake beyond the limit still fails.
-.save v(rfout) v(src) v(en) v(xdut.qc) v(xdut.vb1) v(xdut.vb2)
+.save v(rfout) v(src) v(en) v(xdut.xt.qc) v(xdut.xt.vb1) v(xdut.xt.vb2)

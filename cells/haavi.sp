@@ -1,8 +1,7 @@
 .subckt haavi rfin rfout en gstep iref vdd vss
-xen en gstep iref irefi vcas pd pdb qc gs gf vdd vss enable
-xcore in ld1 ld2 rfout irefi vb1r vb1 vb2r vb2 vcas pd pdb qc gs gf rtn1 rtn2 rtnc1 rtnc2 vdd vss core
+xt in ld1 ld2 rfout en gstep iref rtn1 rtn2 rtnc1 rtnc2 vdd vss top
 
-* coils and returns outside the core
+* coils and returns outside the drawn macro
 xlg rfin in coil l={lg}
 xld1 vdd ld1 coil l={ld1}
 xld2 vdd ld2 coil l={ld2}

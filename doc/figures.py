@@ -6,7 +6,7 @@ from pathlib import Path
 
 from haavi.values import ValuesError, read_values
 
-EXTRACTED_CORE = Path("build/extracted/core.spice")
+EXTRACTED_TOP = Path("build/extracted/top.spice")
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", re.IGNORECASE)
 MARKUP = re.compile(r"([\\|*`])")
 
@@ -24,16 +24,16 @@ netlist column tells what was simulated:
 
    * - Netlist
      - Meaning
-   * - extracted core
-     - The deck includes the flat extracted core of ``make extract``. The enable block is not
-       drawn and is simulated from its schematic.
+   * - extracted macro
+     - The deck includes the flat extracted top cell of ``make extract`` (both stages, the bias
+       and the enable as drawn), with the coils and returns as lumped models.
    * - extracted
      - Every cell of the deck is simulated from its extracted layout.
    * - schematic
      - At least one cell of the deck is simulated from its schematic.
    * - model
-     - A figure of the Python model, built at the same corner from runs of the extracted stage and
-       bias with the enable block from its schematic. model_s21 compares it with the extracted core.
+     - A figure of the Python model, built at the same corner from runs of the extracted stage,
+       bias and enable. model_s21 compares it with the extracted macro.
 """
 
 
@@ -52,15 +52,15 @@ def load_config(path: Path) -> dict[str, list]:
     return merged
 
 
-def includes_core(deck: Path, seen: set[Path]) -> bool:
-    if deck.resolve() == EXTRACTED_CORE.resolve():
+def includes_top(deck: Path, seen: set[Path]) -> bool:
+    if deck.resolve() == EXTRACTED_TOP.resolve():
         return True
     if deck in seen or not deck.is_file():
         return False
     seen.add(deck)
     for line in deck.read_text(errors="replace").splitlines():
         match = INCLUDE.match(line)
-        if match and includes_core(Path(match.group(1)), seen):
+        if match and includes_top(Path(match.group(1)), seen):
             return True
     return False
 
@@ -69,8 +69,8 @@ def netlist(spec: dict, benches: dict, signoff_netlist: str) -> str:
     bench = benches.get(spec["figure"].split(".")[0], {})
     if "command" in bench:
         return "model"
-    if "deck" in bench and includes_core(Path(bench["deck"]), set()):
-        return "extracted core"
+    if "deck" in bench and includes_top(Path(bench["deck"]), set()):
+        return "extracted macro"
     if signoff_netlist in ("layout", "configured"):
         return "extracted"
     return "schematic"

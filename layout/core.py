@@ -18,6 +18,9 @@ BIAS_LINES = ["vb1", "vb2", "vcas"]
 TIES = {"gs": "vss", "gf": "vdd"}
 COUT = 18.0
 
+# port boxes in core coordinates, filled by draw(); the top cell wires to them
+PORTS = {}
+
 
 def join(cell, first, second, x, y):
     """A via stack between two metals, in either order."""
@@ -39,11 +42,11 @@ def drop(cell, port, y_bus):
 
 
 def bus(cell, xs, y):
-    kit.rect(cell, "Metal4", min(xs) - LINE_WIDTH, y - LINE_WIDTH / 2, max(xs) + LINE_WIDTH, y + LINE_WIDTH / 2)
+    return kit.rect(cell, "Metal4", min(xs) - LINE_WIDTH, y - LINE_WIDTH / 2, max(xs) + LINE_WIDTH, y + LINE_WIDTH / 2)
 
 
 def riser(cell, x, y1, y2):
-    kit.rect(cell, "Metal4", x - LINE_WIDTH / 2, min(y1, y2) - LINE_WIDTH / 2, x + LINE_WIDTH / 2, max(y1, y2) + LINE_WIDTH / 2)
+    return kit.rect(cell, "Metal4", x - LINE_WIDTH / 2, min(y1, y2) - LINE_WIDTH / 2, x + LINE_WIDTH / 2, max(y1, y2) + LINE_WIDTH / 2)
 
 
 def draw(layout):
@@ -86,10 +89,12 @@ def draw(layout):
             drops[target].append(drop(core, stage_port(index, name), track(target)))
     for name in BIAS_LINES:
         drops[name].append(drop(core, bias_port(name), track(name)))
+    PORTS.clear()
     for name, xs in drops.items():
-        bus(core, xs, track(name))
+        line = bus(core, xs, track(name))
         if name not in ("vss", "vdd"):
             kit.label(core, "Metal4", xs[0], track(name), name)
+            PORTS[name] = ("Metal4", line)
 
     # the stages' vss joins the bias vss around the left side of the bias, and their
     # vdd the bias vdd around the right side, both below the helper loops of the bias
@@ -101,10 +106,10 @@ def draw(layout):
     vdd_metal, vdd_box = bias_port("vdd")
     y_vss = vss_box.bottom - CHANNEL_TRACK
     y_vdd = vdd_box.bottom - 4 * CHANNEL_TRACK
-    riser(core, x_side, y_vss, track("vss"))
+    PORTS["vss"] = ("Metal4", riser(core, x_side, y_vss, track("vss")))
     bus(core, [x_side, drop(core, (vss_metal, vss_box), y_vss)], y_vss)
     bus(core, [x_side, min(drops["vss"])], track("vss"))
-    riser(core, x_far, y_vdd, track("vdd"))
+    PORTS["vdd"] = ("Metal4", riser(core, x_far, y_vdd, track("vdd")))
     bus(core, [x_far, drop(core, (vdd_metal, vdd_box), y_vdd)], y_vdd)
     bus(core, [x_far, max(drops["vdd"])], track("vdd"))
     kit.label(core, vss_metal, vss_box.center().x, vss_box.center().y, "vss")
@@ -114,7 +119,8 @@ def draw(layout):
     in_metal, in_box = stage_port(0, "in")
     out1_metal, out1_box = stage_port(0, "out")
     in2_metal, in2_box = stage_port(1, "in")
-    kit.rect(core, out1_metal, out1_box.left, out1_box.bottom, in2_box.right, out1_box.top)
+    PORTS["ld1"] = (out1_metal, kit.rect(core, out1_metal, out1_box.left, out1_box.bottom, in2_box.right, out1_box.top))
+    PORTS["in"] = (in_metal, in_box)
     kit.label(core, in_metal, in_box.center().x, in_box.center().y, "in")
     kit.label(core, out1_metal, (out1_box.right + in2_box.left) / 2, out1_box.center().y, "ld1")
 
@@ -123,11 +129,11 @@ def draw(layout):
     cout_x = out2_box.right + 4.0
     cout_y = out2_box.center().y - COUT / 2
     kit.place(core, cout, cout_x, cout_y)
-    kit.rect(core, out2_metal, out2_box.left, out2_box.bottom, cout_x + 3.0, out2_box.top)
+    PORTS["ld2"] = (out2_metal, kit.rect(core, out2_metal, out2_box.left, out2_box.bottom, cout_x + 3.0, out2_box.top))
     if out2_metal != "TopMetal1":
         kit.via(core, out2_metal, "TopMetal1", cout_x + 1.5, out2_box.center().y, columns=4, rows=4)
     kit.label(core, out2_metal, out2_box.right + 2.0, out2_box.center().y, "ld2")
-    kit.rect(core, "Metal5", cout_x + COUT + 0.6, cout_y, cout_x + COUT + 6.0, cout_y + COUT)
+    PORTS["out"] = ("Metal5", kit.rect(core, "Metal5", cout_x + COUT + 0.6, cout_y, cout_x + COUT + 6.0, cout_y + COUT))
     kit.label(core, "Metal5", cout_x + COUT + 5.0, cout_y + COUT / 2, "out")
 
     # returns and the ports of the bias at the bottom edge
@@ -135,10 +141,12 @@ def draw(layout):
         for name in ("rtn", "rtnc"):
             metal, box = stage_port(index, name)
             kit.label(core, metal, box.center().x, box.center().y, f"{name}{index + 1}")
+            PORTS[f"{name}{index + 1}"] = (metal, box)
     for name, port in (("iref", "irefi"), ("pd", "pd"), ("pdb", "pdb"), ("qc", "qc"),
                        ("vb1r", "vb1r"), ("vb2r", "vb2r")):
         metal, box = bias_port(name)
         kit.label(core, metal, box.center().x, box.center().y, port)
+        PORTS[port] = (metal, box)
 
     # the helper loops close outside the bias block
     for line in ("1", "2"):

@@ -3,7 +3,7 @@ import sys
 
 import klayout.lay as lay
 
-gds, png = sys.argv[1:3]
+gds, cell, png = sys.argv[1:4]
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 view = lay.LayoutView()
@@ -15,6 +15,6 @@ view.max_hier()
 view.set_config("text-visible", "false")
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.select_cell(view.active_cellview().layout().cell("core").cell_index(), 0)
+view.select_cell(view.active_cellview().layout().cell(cell).cell_index(), 0)
 view.zoom_fit()
 view.save_image(png, 900, 700)
