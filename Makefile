@@ -7,9 +7,6 @@ GDS := build/gds/top.gds
 EXTRACTED := build/extracted/top.spice
 LEF := build/lef/top.lef
 JOBS ?= 2
-# Eight ngspice runs at once take about a third more CPU time each than four on the
-# design machines, so the whole sign-off runs four at a time, or fewer on a smaller machine.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -lt 4 ] && echo $$n || echo 4)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup records test gds extract lef antenna density returns main signoff ci pending png crossings \
@@ -73,7 +70,7 @@ main: setup extract
 
 # every configuration, whole; a failed or broken one fails the target after the rest have run
 signoff: setup extract lef
-	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # each block's shortest bench at the crossings that the corners leave out, outside CI
 CROSSINGS := ss_cold_high,ss_hot_high,ff_hot_low,ff_cold_low,passive_fast_hbt_slow,passive_slow_hbt_fast
