@@ -125,6 +125,9 @@ Port changes
    * - core, haavi
      - ``vcas``, ``gs`` and ``gf`` added to the core, ``gstep`` to the macro.
      - The enable needs vcas for the steering level, and stage 1 takes gs and gf from the enable.
+   * - top, haavi
+     - The top cell ``top`` (in ld1 ld2 out en gstep iref rtn1 rtn2 rtnc1 rtnc2 vdd vss) holds the enable and the core, and the macro holds the top cell with the coils and returns. The top names its core xc and the macro its top xt.
+     - The drawn macro ends at the top cell. The short instance names keep every device of the flat extracted top apart in ngspice's show table (see the note on the dcop device names).
 
 Stage noise and the match mechanism
 -----------------------------------
@@ -320,12 +323,12 @@ The cases were found on the drawn core before the gain step (commit 92b997c). Th
      - layout/stage.py (TAPS); e1 extracts to 11.0 fF on the drawn core; drc and lvs of signoff/core.toml
    * - D4
      - layout/bias.py assigns tracks and searches lanes.
-     - Not changed with the gain step. It belongs to the drawing of the whole macro.
-     - open
+     - The tracks of each channel and the x of each riser and top port are tables in the script, with the values that the search had chosen. The track packing, the lane search and the draft loop are gone.
+     - The bias drawn by the new script and by the old one differ by zero area on every layer after a flattened XOR, and their port boxes agree. DRC and LVS of signoff/core.toml.
    * - D5
      - Antenna and density rules not run, enable not drawn.
-     - Not changed with the gain step. It belongs to the drawing of the whole macro.
-     - open
+     - The enable is drawn (``layout/enable.py``) and every macro deck runs the flat extracted top cell. ``make antenna`` and ``make density`` run the kit's decks on the top cell, as .ci/run does after sign-off.
+     - the section on the whole macro below
    * - D6
      - One mode with 10 to 14 dB more gain than asked.
      - The low-gain state below.
@@ -461,8 +464,113 @@ In the high-gain state every row of the specification holds with the steering pa
      - row ip1db_low (-17.21 dBm at ss_cold, listed in signoff/pending); ``make compression`` (doc/records/compression.csv)
    * - G5
      - CI over its CPU budget with the model in both states rerun by the base-feed fault.
-     - The low-gain model is a bench of its own (model_low), and the model's noise and wake terms are another (model_noise), so the faults rerun neither compression term. The step time comes from a tone-free deck at a 20 ps step at every corner, and one tone deck at ss_hot. The line-settling deck stops at 350 ns (600 ns before; 93.23 against 93.15 ns at tt, 111.92 against 111.95 ns at ss_cold), the supply deck's wake at 230 ns, and the tone decks take a 5 ps largest step (against 4 ps at tt and ss_hot: wake 48.09 against 48.03 ns and 67.23 against 67.10 ns, gain 20.831 against 20.873 dB and 17.867 against 17.961 dB, in 74 percent of the time).
+     - The low-gain model is a bench of its own (model_low), and the model's noise and wake terms are another (model_noise, split into model_noise and model_settle once the macro was drawn), so the faults rerun neither compression term. The step time comes from a tone-free deck at a 20 ps step at every corner, and one tone deck at ss_hot. The line-settling deck stops at 350 ns (600 ns before; 93.23 against 93.15 ns at tt, 111.92 against 111.95 ns at ss_cold), the supply deck's wake at 230 ns, and the tone decks take a 5 ps largest step (against 4 ps at tt and ss_hot: wake 48.09 against 48.03 ns and 67.23 against 67.10 ns, gain 20.831 against 20.873 dB and 17.867 against 17.961 dB, in 74 percent of the time).
      - the clean-clone ``.ci/run``, whose CPU time the README gives
+
+The whole macro drawn
+---------------------
+
+The top cell holds the core and the enable, with every port on its edge except the emitter returns, which end on TopMetal2 pads over their straps (see the note on the emitter return pins). The enable sits under the bias. Its irefi, pd, pdb and qc rise straight into the bias ports on Metal3, each with one Metal2 jog, and its gs, gf and vcas climb the left side of the core on Metal3 and run along the stages' channel on Metal5 to the core's tracks. The supply pins are 4 um Metal5 straps at the bottom edge, joined to the core's vss and vdd risers and to the enable. The ld1 and ld2 pins end 63.6 um TopMetal2 leads at the top edge, and in a TopMetal1 lead at the left edge. ``layout/returns.py`` estimates the leads as it does the straps (40 pH for ld1 and ld2, 5 pH for in), and the coil values of the testbenches count from the core's nodes, so an integrator's coil is the lead less (the datasheet gives the values at the pins).
+
+Every cell is clean in the kit's DRC deck and matched in LVS (stage, bias, enable, core and top), the LEF check passes on the top cell, and the kit's antenna deck finds no violation on it. The antenna violation that the deck finds on the core alone (the gate of the bias's pdb pmos under Metal5 and TopMetal1 with no diffusion on the net) is gone in the top cell, where pdb reaches the enable's drivers. The flat extracted top holds 310 devices, 152 resistors that Magic adds for floating resistor bodies, and 1,998 wiring capacitors (1.86 pF in all).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Bench
+     - Configuration
+     - Simulates
+   * - sparam, sparam_low, noise, noise_low, dcop, supply, supply_low, wake, wake_gap20, wake_gap70, wake_gap150, wake_low, settle, step, step_tone
+     - signoff/haavi.toml
+     - the flat extracted top cell (build/extracted/top.spice) with the coils and return models of cells/haavi.sp, as run.sp in each run folder shows
+   * - stages, stages_low, bias_loop
+     - signoff/haavi.toml
+     - the extracted stage and bias from the top cell's GDS, as cells.spice in each run folder shows
+   * - model, model_noise, model_settle, model_low
+     - signoff/haavi.toml
+     - command benches over the extracted stage, bias and enable, and the flat extracted top for the macro's own S-parameters and for the wiring on the chain nets
+   * - enable
+     - signoff/core.toml
+     - the extracted enable alone with the bench's loads
+   * - core_s21
+     - signoff/core.toml
+     - the extracted core with its coils and an ideal reference
+
+What moved from the extraction of the core alone (the whole run on commit 6df8abc, enable from its schematic) to the drawn macro (the whole run on commit 3bc2830), at the worst corner of each row unless said:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Core alone
+     - Drawn macro
+     - Cause
+   * - S21 at 24 GHz, least (dB)
+     - 18.10
+     - 18.02
+     - wiring of the leads
+   * - S11, 23 to 25 GHz, high / low state (dB)
+     - -15.88 / -14.56
+     - -14.96 / -13.81
+     - wiring of the leads
+   * - S22, 23 to 25 GHz, high / low state (dB)
+     - -11.17 / -11.12
+     - -10.84 / -10.79
+     - wiring of the ld2 lead and the out pad
+   * - NF at 24 GHz, greatest (dB)
+     - 5.28
+     - 5.30
+     -
+   * - Wiring on in, ld1, ld2, out beyond the stage cells (fF)
+     - 0, 0.74, 3.40, 9.54
+     - 1.03, 6.56, 8.40, 7.81
+     - the leads and pads of the top cell
+   * - 1 dB band at tt, model (GHz)
+     - 17.76 to 29.29
+     - 17.45 to 28.76
+     - the same wiring on ld1 and ld2
+   * - Enable rising to clamps released, greatest (ns)
+     - 1.44
+     - 1.58
+     - extracted enable
+   * - gstep edge to gf and gs, greatest (ns)
+     - 6.67
+     - 7.78
+     - extracted enable
+   * - Quick-charge pulse in the wake decks (ns)
+     - 54.7 to 91.6
+     - 57.2 to 95.5
+     - wiring on the one-shot's running, qcb and timer nets
+   * - Lines within 1 mV after en at ss_hot (ns)
+     - 108.3
+     - 83.0
+     - vb2's dip after the pulse now peaks at 0.96 mV, just under the 1 mV bound
+   * - Wake-up, greatest (ns)
+     - 67.2
+     - 67.5
+     -
+   * - Step time, greatest (ns)
+     - 60.8
+     - 64.9
+     - extracted enable and the gs route
+   * - Step with a tone at ss_hot (ns)
+     - 35.6
+     - 39.3
+     - the same
+   * - Power-down current at ff_hot (uA)
+     - 0.977
+     - 0.973
+     -
+   * - Model S21 against the macro, greatest (dB)
+     - 0.004
+     - 0.010
+     - the top cell's wiring that the chain models as shunt capacitance
+
+Every other row moved by less than its printed precision or by a few hundredths, and every row met before is met on the drawn macro. The line settling at ss_hot is a threshold case. The traces of the macro and of the model's deck differ by about 0.1 mV, and vb2 dips to 0.96 mV under its final value at 110 ns, 15 ns after the pulse ends, so the settle bench counts both lines within 1 mV from 83.0 ns, while the model's decay, fitted from 10 ns after the pulse, starts at 1.36 mV and reaches 1 mV at 108.9 ns. The worst corner of both rows is ss_cold (110.9 and 112.0 ns), where the two agree. The stretch compression row is now met at ss_hot by the model (-19.98 against -20.02 dBm), the mismatch spreads moved because the extracted enable changes the order of the mismatch draws, and the model's base-feed fault is now caught.
+
+The clean-clone CPU time grew less than the machines' own spread. The whole ``make signoff`` of the tree before the drawn macro (commit eb7a0da) took 123.3 CPU-minutes on the session's machine on the day the drawn macro was signed off, against 92.4 on the machine of its own session, and the drawn macro's took 117.4. The enable rows moved to signoff/core.toml, where the enable is drawn, so its bench runs once. The model's wake term became a bench of its own (model_settle), so the base-feed fault reruns only the noise term and the one-shot fault only the wake term. The tone and settle decks solve with KLU, which gave the same figures to the last printed digit at all five corners and 10 to 20 percent less time for one deck alone, but no measurable saving in a whole run. Four runs at a time in place of eight saved 2 percent and took half as long again, so sign-off keeps signoff's own job count. The model's compression decks at a 4 ps largest step in place of 2 ps saved 12 percent of their time but moved the model's P1dB by up to 0.31 dB and across the stretch limit at ss_hot, so they stay at 2 ps.
 
 Planted faults
 --------------
@@ -482,26 +590,30 @@ Planted faults
    * - base_feeds_swapped_model
      - circuit and layout
      - The same patch, aimed at the model's row model_nf.
-     - Not caught, a listed miss in signoff/pending. The model's stage decks find no operating point under the fault at ss_hot and ff_hot, and at the other corners the model's NF stays at 5.29 dB or less. Before the gain step this entry was caught at ss_hot (7.08 dB). See the note on the base-feed fault in the model.
+     - model_nf (6.734 dB at ss_hot). With the gain step and the enable from its schematic the model's decks found no operating point at ss_hot and ff_hot, and the entry was a listed miss. With the drawn enable they do (see the note on the base-feed fault in the model).
    * - one_shot_rc_tenth
-     - circuit
-     - The one-shot resistor is cut to a tenth, so the quick-charge pulse ends before the lines are charged.
-     - line_settle (225 to 312 ns over the corners)
+     - circuit and layout
+     - The one-shot resistor is cut to a tenth in the enable's schematic and drawn units alike, so the quick-charge pulse ends before the lines are charged.
+     - line_settle (224.8 to 311.0 ns over the corners)
    * - one_shot_rc_tenth_model
-     - circuit
+     - circuit and layout
      - The same patch, aimed at the model's line-settling term.
-     - model_line_settle (231 to 364 ns over the corners), the fault that moves a figure of the model
+     - model_line_settle (228.9 to 345.1 ns over the corners)
    * - steering_off
-     - circuit
-     - The core's gs is tied to vss at the macro level in place of the enable's gs, so stage 1's steering pair stays off and only the switched feedback steps the gain.
-     - s21_step (3.1 to 5.7 dB over the corners against at least 8 dB)
+     - circuit and layout
+     - Stage 1's gs is tied to vss in the top cell's schematic and layout in place of the enable's gs, so stage 1's steering pair stays off and only the switched feedback steps the gain.
+     - s21_step (2.95 to 5.63 dB over the corners against at least 8 dB)
    * - reference_emitter
      - layout
-     - A reference unit is drawn with another emitter length than its schematic.
-     - lvs of the core's configuration
+     - The line 2 reference unit is drawn with two emitters against one in the schematic. The wider unit moves the rest of its row, whose vb2s drop then meets the f2 riser, so LVS fails on that short before it compares the emitters.
+     - lvs of signoff/core.toml
+   * - one_shot_cap
+     - layout
+     - The one-shot capacitor is drawn 20 by 20 um against 26 by 26 um in the schematic.
+     - lvs of signoff/core.toml (the enable's cap_cmim area 676 against 400 um2)
    * - logic
      - none
-     - Haavi has no clocked or synthesisable logic. The enable block is a level translator with a one-shot and a gain-step latch of devices, simulated in every macro deck, so no logic bench, flow or logic fault applies.
+     - Haavi has no clocked or synthesisable logic. The enable block is a level translator with a one-shot and a gain-step latch of devices, drawn and simulated from its extracted layout in every macro deck, so no logic bench, flow or logic fault applies.
      - nothing to catch
 
-The figures are those of the whole ``make signoff`` run on commit 6df8abc.
+The figures are those of the whole ``make signoff`` run on commit 3bc2830, the drawn macro.
