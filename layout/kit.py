@@ -86,11 +86,12 @@ def cut(cell, bottom, x, y, upper_pad=0.4):
     square(cell, upper, x, y, upper_pad)
 
 
-def via(cell, bottom, top, x, y, columns=2, rows=2):
-    """The kit's via stack from bottom to top metal, centred on (x, y)."""
+def via(cell, bottom, top, x, y, columns=2, rows=2, top_columns=1, top_rows=1):
+    """The kit's via stack from bottom to top metal, centred on (x, y), with its own count of
+    cuts in TopVia1 and TopVia2."""
     stack = device(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,
-                   vn_columns=columns, vn_rows=rows, vt1_columns=1, vt1_rows=1,
-                   vt2_columns=1, vt2_rows=1)
+                   vn_columns=columns, vn_rows=rows, vt1_columns=top_columns, vt1_rows=top_rows,
+                   vt2_columns=top_columns, vt2_rows=top_rows)
     return place(cell, stack, x, y)
 
 

@@ -42,15 +42,6 @@ STRAPS = {
 }
 
 
-def stack(cell, bottom, top, x, y, columns, rows, top_columns=1, top_rows=1):
-    """A via stack with its own count of top vias (kit.via draws one)."""
-    via = kit.device(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,
-                     vn_columns=columns, vn_rows=rows,
-                     vt1_columns=top_columns, vt1_rows=top_rows,
-                     vt2_columns=1, vt2_rows=1)
-    return kit.place(cell, via, x, y)
-
-
 def post(cell, bottom, top, x, y, across=False):
     """Two vias from bottom to top metal in a column (or a row), with pads large enough
     for the minimum metal area; it fits the 0.6 um margin of a MIM bottom plate."""
@@ -160,7 +151,7 @@ def draw(layout):
     # rtn strap: q2 emitter down to the port, with xre1, xcdd and xcsn on it
     for metal in ("Metal3", "Metal4", "Metal5"):
         kit.rect(cell, metal, 24.2, 0.0, 31.3, 25.3)
-    stack(cell, "Metal2", "Metal5", Q2[0] - 0.01, emitter(Q2).center().y, 3, 44)
+    kit.via(cell, "Metal2", "Metal5", Q2[0] - 0.01, emitter(Q2).center().y, 3, 44)
     kit.via(cell, "Metal3", "Metal5", 27.75, 3.3, 14, 13)
     kit.via(cell, "Metal3", "Metal5", 25.7, 15.4, 4, 43)
     kit.via(cell, "Metal3", "Metal5", 29.9, 15.4, 6, 43)
@@ -171,7 +162,7 @@ def draw(layout):
 
     # out: q3 collector to the port, xrf, xrf2 and xrsn
     kit.rect(cell, "Metal1", collector(Q3).left, collector(Q3).bottom, Q3[0] + 3.3, collector(Q3).top)
-    stack(cell, "Metal1", "TopMetal1", Q3[0] + 2.4, collector(Q3).center().y, 4, 44, 1, 20)
+    kit.via(cell, "Metal1", "TopMetal1", Q3[0] + 2.4, collector(Q3).center().y, 4, 44, 1, 20)
     kit.rect(cell, "TopMetal1", Q3[0] + 1.6, 30.6, Q3[0] + 3.5, 48.75)
     kit.rect(cell, "TopMetal1", Q3[0] + 1.6, 30.0, 72.0, 34.0)
     for x in (59.0, 62.5):

@@ -36,14 +36,6 @@ def wire(cell, metal, x1, y1, x2, y2, width=WIRE):
     return kit.rect(cell, metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def stack(cell, bottom, top, x, y, columns, rows):
-    """A via stack with the same count of cuts at every level."""
-    via = kit.device(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,
-                     vn_columns=columns, vn_rows=rows, vt1_columns=columns, vt1_rows=rows,
-                     vt2_columns=columns, vt2_rows=rows)
-    return kit.place(cell, via, x, y)
-
-
 def draw(layout):
     core_cell = core.draw(layout)
     enable_cell = enable.draw(layout)
@@ -122,7 +114,7 @@ def draw(layout):
         node = ports[name][1]
         x = node.center().x if name == "ld1" else node.left + LEAD / 2 + 0.5
         kit.rect(top, "TopMetal2", x - LEAD / 2, node.bottom, x + LEAD / 2, frame.top)
-        stack(top, "TopMetal1", "TopMetal2", x, node.center().y, 2, 2)
+        kit.via(top, "TopMetal1", "TopMetal2", x, node.center().y, 2, 2, 2, 2)
         LEADS[name] = (frame.top - node.center().y, LEAD, ["TopMetal2"])
         PORTS[name] = ("TopMetal2", kit.rect(top, "TopMetal2", x - LEAD / 2, frame.top - 1.0, x + LEAD / 2, frame.top))
 
@@ -136,7 +128,7 @@ def draw(layout):
     for name in ("rtn1", "rtn2"):
         strap = ports[name][1]
         pad = kit.rect(top, "TopMetal2", strap.left, strap.bottom, strap.right, strap.bottom + 8.0)
-        stack(top, "Metal5", "TopMetal2", strap.center().x, strap.bottom + 4.0, 3, 2)
+        kit.via(top, "Metal5", "TopMetal2", strap.center().x, strap.bottom + 4.0, 3, 2, 3, 2)
         kit.rect(top, "TopMetal1", strap.left, strap.bottom, strap.right, strap.bottom + 8.0)
         PORTS[name] = ("TopMetal2", pad)
 
@@ -145,7 +137,7 @@ def draw(layout):
     out_pad = kit.rect(top, "TopMetal2", out.left + 1.0, out.bottom, out.right, out.top)
     kit.rect(top, "TopMetal1", out.left + 1.7, out.bottom, out.right, out.top)
     for y in (out.bottom + 3.0, out.center().y, out.top - 3.0):
-        stack(top, "Metal5", "TopMetal2", out.center().x + 1.0, y, 1, 2)
+        kit.via(top, "Metal5", "TopMetal2", out.center().x + 1.0, y, 1, 2, 1, 2)
     PORTS["out"] = ("TopMetal2", out_pad)
 
     left = top.dbbox().left
