@@ -570,7 +570,7 @@ What moved from the extraction of the core alone (the whole run on commit 6df8ab
 
 Every other row moved by less than its printed precision or by a few hundredths, and every row met before is met on the drawn macro. The line settling at ss_hot is a threshold case. The traces of the macro and of the model's deck differ by about 0.1 mV, and vb2 dips to 0.96 mV under its final value at 110 ns, 15 ns after the pulse ends, so the settle bench counts both lines within 1 mV from 83.0 ns, while the model's decay, fitted from 10 ns after the pulse, starts at 1.36 mV and reaches 1 mV at 108.9 ns. The worst corner of both rows is ss_cold (110.9 and 112.0 ns), where the two agree. The stretch compression row is now met at ss_hot by the model (-19.98 against -20.02 dBm), the mismatch spreads moved because the extracted enable changes the order of the mismatch draws, and the model's base-feed fault is now caught.
 
-The CPU time of a whole run moves more between runs than the drawn macro added. Within one hour on the same machine, ``make signoff`` took 123.3 CPU-minutes on the tree before the drawn macro (commit eb7a0da, 92.4 in the clean-clone run of its own session) and 117.4 and 114.7 on the drawn macro, and the clean-clone ``.ci/run`` of commit ec3bb3d took 97.5 CPU-minutes in 1090 s. The enable rows moved to signoff/core.toml, where the enable is drawn, so its bench runs once. The model's wake term became a bench of its own (model_settle), so the base-feed fault reruns only the noise term and the one-shot fault only the wake term. The tone and settle decks solve with KLU, which gave the same figures to the last printed digit at all five corners and 10 to 20 percent less time for one deck alone, but no measurable saving in a whole run. Four runs at a time in place of eight saved 2 percent and took half as long again, so sign-off keeps signoff's own job count. The model's compression decks at a 4 ps largest step in place of 2 ps saved 12 percent of their time but moved the model's P1dB by up to 0.31 dB and across the stretch limit at ss_hot, so they stay at 2 ps.
+The CPU time of a whole run moves more between runs than the drawn macro added. Within one hour on the same machine, ``make signoff`` took 123.3 CPU-minutes on the tree before the drawn macro (commit eb7a0da, 92.4 in the clean-clone run of its own session) and 117.4 and 114.7 on the drawn macro, and the clean-clone ``.ci/run`` took 97.5 CPU-minutes in 1090 s on commit ec3bb3d and 86.2 CPU-minutes in 995 s on commit c09871c, whose layout and extraction are the same. The enable rows moved to signoff/core.toml, where the enable is drawn, so its bench runs once. The model's wake term became a bench of its own (model_settle), so the base-feed fault reruns only the noise term and the one-shot fault only the wake term. The tone and settle decks solve with KLU, which gave the same figures to the last printed digit at all five corners and 10 to 20 percent less time for one deck alone, but no measurable saving in a whole run. Four runs at a time in place of eight saved 2 percent and took half as long again, so sign-off keeps signoff's own job count. The model's compression decks at a 4 ps largest step in place of 2 ps saved 12 percent of their time but moved the model's P1dB by up to 0.31 dB and across the stretch limit at ss_hot, so they stay at 2 ps.
 
 Not checked: the current density of the core's 1 um Metal4 vdd track against the kit's electromigration rules. In the high-gain state the vdd pin carries about 1 mA (10.0 mA in all less the 9.0 mA that the stage devices draw through the load coils, by the dcop bench's stage currents), but in the low-gain state stage 1's steering pair draws another 2.4 to 2.9 mA (53 to 65 percent of the stage's 4.5 mA) from that track. The top cell's own supply straps are 4 um of Metal5.
 
