@@ -81,12 +81,12 @@ crossings: setup extract
 ci: test signoff antenna density
 
 # power-swept gain at 24 GHz in both gain states beside the models' compression points, recorded in doc/records, outside ci
-COMPRESSION_CORNERS := tt,ss_hot
+COMPRESSION_CORNERS := tt,ss_cold,ss_hot
 compression: records extract
 	@status=0; \
 	signoff sim benches/compression.toml compression compression_low --corner $(COMPRESSION_CORNERS) --samples 0 \
 	    -j $(JOBS) --out build/records/compression || status=1; \
-	signoff sim signoff/haavi.toml model model_low --corner tt --samples 0 -j $(JOBS) --out build/records/model || status=1; \
+	signoff sim signoff/haavi.toml model model_low --corner $(COMPRESSION_CORNERS) --samples 0 -j $(JOBS) --out build/records/model || status=1; \
 	$(VENV)/bin/python benches/record_compression.py build/records/compression \
 	    build/records/model/spec/values.csv $(COMPRESSION_CORNERS) || status=1; \
 	exit $$status

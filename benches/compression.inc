@@ -18,4 +18,4 @@ vtone src 0 sin(0 {sqrt(8*50*1m*pow(10, pin_dbm/10))} 24e9)
 rs src rfin 50
 rl rfout 0 50
 
-.save v(rfout) v(src)
+.save v(rfout) v(src) v(xdut.ld2)

@@ -24,10 +24,14 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 F0 = 24e9
 # source impedances of benches/model/noise.sp, in its order
 SOURCE_IMPEDANCES = np.array([50, 25, 100, 50 + 50j, 50 - 50j, 25 + 40j])
-COMPRESSION_POWERS = (-40, -14, -10, -8, -6, -4)
+COMPRESSION_POWERS = (-40, -32, -29, -27, -25, -23, -21, -19)
 COMPRESSION_WINDOW = (3e-9, 6e-9)
-# the cubic is fitted up to the first power that compresses the stage by more than this
+# each cubic is fitted on the points within 1.5 db of the stage's own small-signal gain. stage 2
+# compresses more slowly than a cubic near its 1 db point, and a fit within 1 db read the chain's
+# point 0.3 to 0.6 db early at tt, ss_cold and ss_hot against the deck's own tone gain
 FIT_LIMIT_DB = 1.5
+# the envelope of the 2 ps transient reads the tone about 0.07 db low
+DRIVE_TOLERANCE_DB = 0.5
 SETTLE_TOLERANCE = 1e-3
 # the decay fit starts after the switch kicks at the end of the quick-charge pulse
 FIT_DELAY = 10e-9
@@ -136,11 +140,10 @@ def tone_amplitudes(names: list[str], nodes: tuple[str, ...]) -> np.ndarray:
     return np.array(rows)
 
 
-def stage_cubic(name: str, powers, x, y, limit_db: float = FIT_LIMIT_DB,
-                first_past: bool = True) -> tuple[float, float]:
+def stage_cubic(name: str, powers, x, y, limit_db: float) -> tuple[float, float]:
     """a1 and a3 of one stage from its input and output amplitudes at the drive powers."""
     drop = db20(y[0] / x[0]) - db20(y / x)
-    used = model.points_within(x, y, limit_db, first_past)
+    used = model.points_within(x, y, limit_db)
     if used < 4:
         raise SystemExit(f"only {used} compression points of {name} below {limit_db} dB for the cubic fit")
     a1, a3 = model.fit_cubic(x[:used], y[:used])
@@ -225,6 +228,16 @@ def chain_nf_db(freq, chain, noise: dict) -> float:
     return float(nf_db(model.chain_noise_factor(blocks, TEMPERATURE)))
 
 
+def chain_cubics(powers, limit_db: float = FIT_LIMIT_DB) -> list[tuple[float, float]]:
+    """Cubics of both stages, each from its own input and output amplitudes in the chain of the core."""
+    files = [f"compression{power}.raw" for power in powers]
+    source, x1, x2, y2 = tone_amplitudes(files, ("v(src)", "v(in1)", "v(ld1)", "v(ld2)")).T
+    if np.max(np.abs(model.available_dbm(source) - np.array(powers))) > DRIVE_TOLERANCE_DB:
+        raise SystemExit(f"the tones of {files[0]} and on do not match the drive list {powers}")
+    return [stage_cubic(name, powers, x, y, limit_db)
+            for name, x, y in (("stage1", x1, x2), ("stage2", x2, y2))]
+
+
 def chain_p1db_dbm(freq, chain, cubics: list[tuple[float, float]]) -> float:
     """Input P1dB at 24 GHz with each stage a cubic of its own input amplitude."""
     index = int(np.argmin(np.abs(freq - F0)))
@@ -248,10 +261,8 @@ def main() -> None:
     report_macro("sparam.raw", s21)
 
     # compression, each stage a cubic of its own input amplitude
-    files = [f"compression{power}.raw" for power in COMPRESSION_POWERS]
-    x, y = tone_amplitudes(files, ("v(in2)", "v(ld2)")).T
-    cubic = stage_cubic("stage", COMPRESSION_POWERS, x, y)
-    print(f"ip1db_dbm = {chain_p1db_dbm(freq, chain, [cubic, cubic]):.2f}")
+    cubics = chain_cubics(COMPRESSION_POWERS)
+    print(f"ip1db_dbm = {chain_p1db_dbm(freq, chain, cubics):.2f}")
 
 
 if __name__ == "__main__":

@@ -1,20 +1,14 @@
 import sys
 
-import numpy as np
+from model import (ROOT, chain_cubics, chain_nf_db, chain_p1db_dbm, linear_chain, raw, report_cascade,
+                   report_macro, simulate, spiceinit, stage_noise)
 
-from haavi.model import available_dbm
-from model import (ROOT, chain_nf_db, chain_p1db_dbm, linear_chain, raw, report_cascade, report_macro,
-                   simulate, spiceinit, stage_cubic, stage_noise, tone_amplitudes)
-
-# each cubic is fitted within 1 db of the stage's own compression, because the chain's 1 db point
-# leaves each stage below that, and a fit taken on past 1.5 db as in the high-gain model reads the
-# chain's point over 1 db late at ss_hot. the list keeps four points of stage 2 within 1 db at
-# ss_cold, where it compresses first, and takes stage 1 to about 0.1 db at ff_hot, where it
-# compresses least
+# the list keeps four points of stage 2 within 1 db at ss_cold, where it compresses first, and
+# takes stage 1 to about 0.1 db at ff_hot, where it compresses least
 COMPRESSION_POWERS = (-40, -24, -20, -17, -14, -11, -8)
+# each cubic within 1 db of its stage's own compression, because a fit taken up to the first point
+# past 1.5 db read the low-gain chain's point over 1 db late at ss_hot
 FIT_LIMIT_DB = 1.0
-# the envelope of the 2 ps transient reads the tone about 0.07 db low
-DRIVE_TOLERANCE_DB = 0.5
 
 
 def main() -> None:
@@ -35,12 +29,7 @@ def main() -> None:
     print(f"nf_24g_db = {chain_nf_db(freq, chain, noise):.3f}")
 
     # compression, each stage a cubic of its own input amplitude
-    files = [f"compression{power}.raw" for power in COMPRESSION_POWERS]
-    source, x1, x2, y2 = tone_amplitudes(files, ("v(src)", "v(in1)", "v(ld1)", "v(ld2)")).T
-    if np.max(np.abs(available_dbm(source) - np.array(COMPRESSION_POWERS))) > DRIVE_TOLERANCE_DB:
-        raise SystemExit(f"the tones of {files[0]} and on do not match the drive list {COMPRESSION_POWERS}")
-    cubics = [stage_cubic(name, COMPRESSION_POWERS, x, y, FIT_LIMIT_DB, first_past=False)
-              for name, x, y in (("stage1", x1, x2), ("stage2", x2, y2))]
+    cubics = chain_cubics(COMPRESSION_POWERS, FIT_LIMIT_DB)
     print(f"ip1db_dbm = {chain_p1db_dbm(freq, chain, cubics):.2f}")
 
 

@@ -127,3 +127,25 @@ powerdown = [reverse_vbe(plot_off, stage) for stage in (1, 2)]
 print(f"steer_vbe_reverse_powerdown_v = {max(powerdown):.4f}")
 off_states = [reverse_vbe(plot_on, 1), reverse_vbe(plot_on, 2), reverse_vbe(plot_low, 2)] + powerdown
 print(f"steer_vbe_reverse_v = {worst(off_states, 'max'):.4f}")
+
+# cascode headroom: q1's collector-base voltage (x - b1) and q3's (ld - b3), both stages, active states
+def junction(plot, device, upper, lower):
+    node = lambda name: 0.0 if name == "0" else level(plot, name)
+    pins = dict(zip("cbe", terminals[device]))
+    return node(pins[upper]) - node(pins[lower])
+
+
+headroom, cascode_vcb = [], []
+for state, plot in (("high", plot_on), ("low", plot_low)):
+    for stage in (1, 2):
+        q1 = junction(plot, named(f"xs{stage}", "xq1"), "c", "b")
+        q3 = junction(plot, named(f"xs{stage}", "xq3"), "c", "b")
+        print(f"stage{stage}_headroom_{state}_v = {q1:.4f}")
+        print(f"stage{stage}_cascode_vcb_{state}_v = {q3:.4f}")
+        headroom.append(q1)
+        cascode_vcb.append(q3)
+steering_vcb = [junction(plot_low, device, "c", "b") for device in steering_pair(1)]
+print(f"headroom_min_v = {worst(headroom, 'min'):.4f}")
+print(f"cascode_vcb_max_v = {worst(cascode_vcb, 'max'):.4f}")
+print(f"steer_vcb_max_v = {worst(steering_vcb, 'max'):.4f}")
+print(f"collector_base_max_v = {worst(cascode_vcb + steering_vcb, 'max'):.4f}")

@@ -4,15 +4,17 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from haavi.compression import input_compression_point
-from post_compression import POWERS, POWERS_LOW, gains
+from post_compression import POWERS, POWERS_LOW, gains, ld2_peaks
 
 WRITER = "make compression"
-MODEL_COMMAND = "signoff sim signoff/haavi.toml model model_low --corner tt --samples 0 --out build/records/model"
+MODEL_COMMAND = ("signoff sim signoff/haavi.toml model model_low --corner tt,ss_cold,ss_hot --samples 0 "
+                 "--out build/records/model")
 
 
 @dataclass
@@ -31,29 +33,31 @@ STATES = (
 )
 
 
-def model_p1db(values: Path, state: State) -> float:
-    missing = (f"the model's input P1dB in the {state.title} (row {state.model_row}, "
+def model_p1db(values: Path, state: State, corner: str) -> float:
+    missing = (f"the model's input P1dB in the {state.title} at {corner} (row {state.model_row}, "
                f"figure {state.model_figure}) is missing from {values}")
     if not values.is_file():
         raise SystemExit(f"{missing}, which does not exist; `{MODEL_COMMAND}` writes it")
     with open(values, newline="") as stream:
         rows = [row for row in csv.DictReader(stream)
-                if row.get("row") == state.model_row and row.get("where") == "tt"]
+                if row.get("row") == state.model_row and row.get("where") == corner]
     if len(rows) != 1:
-        raise SystemExit(f"{missing}, which holds {len(rows)} {state.model_row} rows at tt")
+        raise SystemExit(f"{missing}, which holds {len(rows)} {state.model_row} rows at {corner}")
     try:
         return float(rows[0]["value"])
     except (TypeError, ValueError):
         raise SystemExit(f"{missing}, whose {state.model_row} row holds {rows[0]['value']!r}") from None
 
 
-def measure(out: Path, state: State, corners: list[str]) -> dict[str, tuple[list[float], float]]:
+def measure(out: Path, state: State, corners: list[str]) -> dict[str, tuple[list[float], float, float]]:
     result = {}
     for corner in corners:
         folder = out / "spec" / state.bench / corner
         try:
             measured = gains(folder, state.powers)
-            result[corner] = measured, input_compression_point(state.powers, measured)
+            p1db = input_compression_point(state.powers, measured)
+            peak = float(np.interp(p1db, state.powers, ld2_peaks(folder, state.powers)))
+            result[corner] = measured, p1db, peak
         except (OSError, ValueError, KeyError) as error:
             raise SystemExit(f"{state.bench} at {corner} failed, {folder}: "
                              f"{type(error).__name__}: {error}") from None
@@ -64,33 +68,33 @@ def write_csv(path: Path, sweeps) -> None:
     with open(path, "w", newline="") as stream:
         stream.write(f"# written by `{WRITER}` (benches/record_compression.py): 24 GHz tone gain of the "
                      "extracted macro in each gain state against available input power, after a settled "
-                     "active start\n")
+                     "active start, with the model's input P1dB at the same corner\n")
         writer = csv.writer(stream, lineterminator="\n")
         writer.writerow(("figure", "state", "corner", "pin_dbm", "value", "unit"))
-        for state, results, model in sweeps:
-            for corner, (measured, p1db) in results.items():
+        for state, results, models in sweeps:
+            for corner, (measured, p1db, peak) in results.items():
                 for power, gain in zip(state.powers, measured):
                     writer.writerow(("gain", state.name, corner, power, f"{gain:.3f}", "dB"))
                 writer.writerow(("input_p1db", state.name, corner, "", f"{p1db:.2f}", "dBm"))
-            writer.writerow(("input_p1db_model", state.name, "tt", "", f"{model:.2f}", "dBm"))
+                writer.writerow(("input_p1db_model", state.name, corner, "", f"{models[corner]:.2f}", "dBm"))
+                writer.writerow(("model_minus_measured", state.name, corner, "", f"{models[corner] - p1db:.2f}", "dB"))
+                writer.writerow(("ld2_peak_at_p1db", state.name, corner, "", f"{peak:.3f}", "V"))
 
 
 def write_png(path: Path, sweeps) -> None:
     figure, axes = plt.subplots(1, len(sweeps), figsize=(11.2, 4.2))
-    for axis, (state, results, model) in zip(axes, sweeps):
-        for corner, (measured, p1db) in results.items():
+    for axis, (state, results, models) in zip(axes, sweeps):
+        for corner, (measured, p1db, _) in results.items():
             line, = axis.plot(state.powers, measured, "o-", markersize=4, label=corner)
             axis.plot([p1db], [measured[0] - 1], "x", markersize=10, color=line.get_color())
-            axis.annotate(f"P1dB {p1db:.1f} dBm", (p1db, measured[0] - 1), textcoords="offset points",
-                          xytext=(-90, -14), fontsize=8, color=line.get_color())
-        axis.axvline(model, linestyle="--", color="gray")
-        axis.annotate(f"model P1dB at tt\n{model:.1f} dBm", (model, axis.get_ylim()[0]),
-                      textcoords="offset points", xytext=(4, 6), fontsize=8, color="gray")
+            axis.plot([models[corner]], [measured[0] - 1], "|", markersize=14, color=line.get_color())
+            axis.annotate(f"P1dB {p1db:.1f}, model {models[corner]:.1f} dBm", (p1db, measured[0] - 1),
+                          textcoords="offset points", xytext=(-150, -14), fontsize=8, color=line.get_color())
         axis.set_xlabel("available input power (dBm)")
         axis.set_ylabel("gain at 24 GHz (dB)")
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-        axis.set_title(state.title, fontsize=10)
+        axis.set_title(f"{state.title} (x measured, | model)", fontsize=10)
     figure.suptitle(f"Haavi extracted macro, written by `{WRITER}`", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
@@ -100,8 +104,8 @@ def write_png(path: Path, sweeps) -> None:
 def main(out: str, values: str, corners: str, records: str = "doc/records") -> None:
     sweeps = []
     for state in STATES:
-        model = model_p1db(Path(values), state)
-        sweeps.append((state, measure(Path(out), state, corners.split(",")), model))
+        models = {corner: model_p1db(Path(values), state, corner) for corner in corners.split(",")}
+        sweeps.append((state, measure(Path(out), state, corners.split(",")), models))
     Path(records).mkdir(parents=True, exist_ok=True)
     write_csv(Path(records) / "compression.csv", sweeps)
     write_png(Path(records) / "compression.png", sweeps)

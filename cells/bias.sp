@@ -1,4 +1,4 @@
-.subckt bias iref vb1 vb2 vcas vb1r vb2r vb1s vb2s pd pdb qc vdd vss
+.subckt bias iref vb1 vb2 vcas vcas2 vb1r vb2r vb1s vb2s pd pdb qc vdd vss
 
 * iref sink and nmos mirror
 xmn_ref1 iref iref vss vss sg13_hv_nmos w=2u l=1u $ 10 ua unit, small gate so iref charges the mirror quickly
@@ -8,7 +8,8 @@ xmn_feed2 pg iref vss vss sg13_hv_nmos w=2u l=1u
 xmn_feed3 pg iref vss vss sg13_hv_nmos w=2u l=1u
 xmn_feed4 pg iref vss vss sg13_hv_nmos w=2u l=1u
 xmn_feed5 pg iref vss vss sg13_hv_nmos w=2u l=1u
-xmn_cas vcas iref vss vss sg13_hv_nmos w=32u l=1u ng=16 $ sixteen units, about 180 ua at the higher vds
+xmn_vr1 t1 iref vss vss sg13_hv_nmos w=10u l=1u ng=5 $ five units, 50 ua through the cascode level shift
+xmn_vr2 t2 iref vss vss sg13_hv_nmos w=10u l=1u ng=5
 
 * pmos mirror, 50 ua unit
 xmp_diode pg pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
@@ -125,9 +126,34 @@ xmqad2 a2 qc a2 vdd sg13_hv_pmos w=5.6u l=0.45u
 xmn_qcb qcb qc vss vss sg13_hv_nmos w=2u l=0.45u
 xmp_qcb qcb qc vdd vdd sg13_hv_pmos w=8u l=0.45u $ fast rise, the main switches open on this edge
 
-* cascode bias
-xmp_cas cs pd vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4
-xrcas cs vcas vss rppd w=1u l=8u $ 2.1 k, 0.36 to 0.51 v with the q3 base currents
+* cascode lines
+* Each line is a shunt of two stage-density junctions under a level shift, so that vcas follows
+* vbe(q1) + vbe(q3) + ve1. The rsil part carries a reference-ratioed current as er1 does and follows
+* ve1; the rppd part sets the headroom of q1 (x - b1) near 0.22 v at every corner.
+xmp_feed1a vcas pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2 $ nine units, 200 ua in the stack at ss, -40 c, where the feed has 0.15 v
+xmp_feed1b vcas pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+xmp_feed1c vcas pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+xmp_feed1d vcas pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+xmp_feed1e vcas pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+xmp_feed1f vcas pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+xmp_feed1g vcas pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+xmp_feed1h vcas pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+xmp_feed1i vcas pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+xrs1 vcas s1 vss rsil w=0.5u l=200u $ 2.8 k, ve1 at 50 ua
+xrp1 s1 t1 vss rppd w=0.5u l=8u $ 4.1 k
+xqa1 vcas t1 m1 vss npn13G2 Nx=1 $ one emitter at about the current density of q1
+xqb1 m1 m1 foot1 vss npn13G2 Nx=1
+xmn_foot1 foot1 pdb vss vss sg13_hv_nmos w=20u l=0.45u ng=4 $ opens the stack in power-down, 15 to 35 mv on
+xmp_feed2a vcas2 pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2 $ four units, stage 2 draws only its cascode base current
+xmp_feed2b vcas2 pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+xmp_feed2c vcas2 pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+xmp_feed2d vcas2 pg vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+xrs2 vcas2 s2 vss rsil w=0.5u l=200u
+xrp2 s2 t2 vss rppd w=0.5u l=10.5u $ 5.4 k, less feed current than line 1, 0.2 v of headroom at ff, 85 c
+xqa2 vcas2 t2 m2 vss npn13G2 Nx=1
+xqb2 m2 m2 foot2 vss npn13G2 Nx=1
+xmn_foot2 foot2 pdb vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+xmn_link vcas2 pd vcas vss sg13_hv_nmos w=1u l=0.45u $ the divider holds both lines in power-down
 
 * reference cascode base
 * vcr hangs from vdd, not from vcas, and sits about 0.3 v below vcas, so the reference cascodes

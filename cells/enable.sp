@@ -52,6 +52,6 @@ xmgq2 gf pdb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 
 * steering level, vcas in the low-gain state and vss in the high-gain state
 xmsn gs gf vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ empties the 0.6 pf steering bypass in about 1 ns
-xmsp gs gf vcas vdd sg13_hv_pmos w=4u l=0.45u ng=1 $ gate at vdd sits 0.4 v above its source, so off
+xmsp gs gf vcas vdd sg13_hv_pmos w=4u l=0.45u ng=1 $ gate at vdd sits 0.14 to 0.57 v above its source, so off
 
 .ends enable

@@ -17,7 +17,7 @@ xq2 x b2 rtn vss npn13G2 Nx=10            $ 2.5 mA, voltage-biased from the refe
 * its base bypass returns on its own strap (rtnc), because through the emitter
 * strap the return inductance turns q3 negative near 60 ghz and takes k below 1
 xq3 out b3 x vss npn13G2 Nx=10
-xrcas vcas b3 vss rppd w=0.5u l=2u        $ 1.2 k, isolates the two stages on vcas
+xrcas vcas b3 vss rppd w=0.5u l=2u        $ 1.2 k, keeps the rf on b3 off the cascode line
 xccas b3 rtnc cap_cmim w=20u l=20u        $ 0.6 pF
 
 * gain step, steering pair beside q3

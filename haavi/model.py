@@ -224,9 +224,9 @@ def fit_cubic(x_amplitude, y_amplitude) -> tuple[float, float]:
     return float(a1), float(a3)
 
 
-def points_within(x_amplitude, y_amplitude, limit_db: float, first_past: bool = False) -> int:
+def points_within(x_amplitude, y_amplitude, limit_db: float) -> int:
     """How many sweep points, from the first on, a cubic fit takes: those whose gain lies within
-    limit_db of the first point's, and with first_past also the first point beyond."""
+    limit_db of the first point's."""
     x = np.asarray(x_amplitude, dtype=float)
     y = np.asarray(y_amplitude, dtype=float)
     if x.ndim != 1 or x.shape != y.shape or x.size < 2:
@@ -238,7 +238,7 @@ def points_within(x_amplitude, y_amplitude, limit_db: float, first_past: bool = 
     beyond = np.nonzero(drop > limit_db)[0]
     if beyond.size == 0:
         return int(x.size)
-    return int(beyond[0] + (1 if first_past else 0))
+    return int(beyond[0])
 
 
 def cubic_gain_factor(a1: float, a3: float, x_amplitude):

@@ -183,13 +183,15 @@ def chain_unit(layout, kind, w, l, count, taps, gap=0.4):
 def resistor_stack(layout, name, lines, spacing=0.45, gap=0.6):
     """Single rppd resistors lying along x, in lines stacked upward.
 
-    Each line lists (w, l, left net, right net). Every head rises on Metal2 to the top of the stack,
-    so each line is shifted right until its heads keep clear of the heads of the lines below.
+    Each line lists (w, l, left net, right net), or a number for extra room along x. Every head
+    rises on Metal2 to the top of the stack, so each line is shifted right until its heads keep
+    clear of the heads of the lines below.
     """
     cell = unit_cell(layout, name)
     heads = []
     below = None
-    for resistors in lines:
+    for items in lines:
+        resistors = [item for item in items if not isinstance(item, (int, float))]
         devices = [kit.device(layout, "rppd", w=kit.um(w), l=kit.um(l)) for w, l, _, _ in resistors]
         frames = [device.dbbox() for device in devices]
         ends = [metal_boxes(device, "Metal1") for device in devices]
@@ -199,7 +201,12 @@ def resistor_stack(layout, name, lines, spacing=0.45, gap=0.6):
         def line_heads(offset, draw):
             x = offset
             found = []
-            for device, frame, (bottom, top), (w, l, left_net, right_net) in zip(devices, frames, ends, resistors):
+            parts = iter(zip(devices, frames, ends, resistors))
+            for item in items:
+                if isinstance(item, (int, float)):
+                    x += item
+                    continue
+                device, frame, (bottom, top), (w, l, left_net, right_net) = next(parts)
                 x -= frame.bottom
                 if draw:
                     kit.place(cell, device, x, base + w, rotation=270)
@@ -294,27 +301,41 @@ def rows(layout):
     dummy_a = mos_unit(layout, "pmosHV", 5.6, 0.45)
     reference = npn_unit(layout, 1)
     helper = npn_unit(layout, 10)
+    sink = mos_unit(layout, "nmosHV", 10, 1, 5)
+    foot = mos_unit(layout, "nmosHV", 20, 0.45, 4)
+    shift_rsil = chain_unit(layout, "rsil", 0.5, 25, 8, [0, 8], gap=0)
 
-    # power-down divider, its switch and the kick capacitors
-    # The divider is 80 rhigh units of 25 um in series, 32 for xrdt and 48 for xrdb. lvs merges
-    # series resistors, so they match the two long resistors of the schematic.
+    # power-down divider, its switch, the kick capacitors and the level shifts of both cascode lines
+    # The divider is 80 rhigh units of 25 um in series, 32 for xrdt and 48 for xrdb, and xrs1 and
+    # xrs2 are 8 rsil units each. lvs merges series resistors of one type, so they match the long
+    # resistors of the schematic.
     divider = [tie, (chain_unit(layout, "rhigh", 0.5, 25, 80, [0, 32, 80], gap=0), dict(n0="vdd", n32="vcas", n80="db")),
                (clamp, mos("db", "pd", "vss")), tie,
                0.5, (cap_unit(layout, 8), dict(t="iref", b="pdb")), 0.5,
-               (cap_unit(layout, 14), dict(t="pg", b="pd")), 0.5, tie]
+               (cap_unit(layout, 14), dict(t="pg", b="pd")), 0.5, tie,
+               (shift_rsil, dict(n0="vcas", n8="s1")),
+               (chain_unit(layout, "rppd", 0.5, 8, 1, [0, 1]), dict(n0="s1", n1="t1")),
+               (chain_unit(layout, "rppd", 0.5, 10.5, 1, [0, 1]), dict(n0="t2", n1="s2")),
+               (shift_rsil, dict(n0="s2", n8="vcas2")), tie]
 
-    # nmos mirror and power-down clamps
+    # nmos mirror and its cascode line sinks, power-down clamps, then the stacks of both cascode lines
+    # The gaps about the t2 sink put its pins between the c1 and vdd risers.
     mirror_n = [tie, (nmos, mos("pg", "iref", "vss")), (nmos, mos("pg", "iref", "vss")),
                 (nmos, mos("iref", "iref", "vss")), (nmos, mos("pg", "iref", "vss")),
                 (nmos, mos("iref", "iref", "vss")), (nmos, mos("pg", "iref", "vss")),
                 (nmos, mos("pg", "iref", "vss")), (nmos, mos("vcr", "iref", "vss")), tie,
-                (mos_unit(layout, "nmosHV", 32, 1, 16), mos("vcas", "iref", "vss")), tie,
+                (sink, mos("t1", "iref", "vss")), 0.78, (sink, mos("t2", "iref", "vss")), 5.63, tie,
                 (clamp, mos("vcr", "pd", "vss")), (clamp, mos("iref", "pd", "vss")),
                 (clamp, mos("c1", "pd", "vss")), (clamp, mos("c2", "pd", "vss")),
                 (clamp, mos("h1", "pd", "vss")), (clamp, mos("h2", "pd", "vss")),
-                (mos_unit(layout, "nmosHV", 2, 0.45), mos("qcb", "qc", "vss")), tie]
+                (mos_unit(layout, "nmosHV", 2, 0.45), mos("qcb", "qc", "vss")), tie,
+                (foot, mos("foot1", "pdb", "vss")), (reference, npn("m1", "m1", "foot1")),
+                (reference, npn("vcas", "t1", "m1")), (clamp, mos("vcas2", "pd", "vcas")),
+                (reference, npn("vcas2", "t2", "m2")), (reference, npn("m2", "m2", "foot2")),
+                (foot, mos("foot2", "pdb", "vss")), tie]
 
-    # pmos mirror, line units interleaved about the diode, then the quick-charge switches
+    # pmos mirror, line units interleaved about the diode, then the quick-charge switches and the
+    # first eight vcas feeds
     mirror_p = [well, (pmos, mos("c2", "pg", "vdd")), (pmos, mos("c1", "pg", "vdd")),
                 (pmos, mos("c2", "pg", "vdd")), (pmos, mos("c1", "pg", "vdd")),
                 (pmos, mos("pg", "pg", "vdd")), well,
@@ -325,10 +346,10 @@ def rows(layout):
                 (mos_unit(layout, "pmosHV", 2, 0.45), mos("vcs", "pd", "vdd")), well,
                 (switch, mos("c1", "qcb", "f1")), (switch, mos("c1", "qcb", "a1")),
                 (dummy_f, mos("f1", "qc", "f1")), (dummy_a, mos("a1", "qc", "a1")), well,
-                (mos_unit(layout, "pmosHV", 40, 0.45, 4), mos("cs", "pd", "vdd")),
-                (switch, mos("qcb", "qc", "vdd")), well,
+                (pmos, mos("vcas", "pg", "vdd")), (switch, mos("qcb", "qc", "vdd")), well,
                 (switch, mos("c2", "qcb", "f2")), (switch, mos("c2", "qcb", "a2")),
                 (dummy_f, mos("f2", "qc", "f2")), (dummy_a, mos("a2", "qc", "a2")), well]
+    mirror_p += [(pmos, mos("vcas", "pg", "vdd"))] * 7 + [well]
 
     # references between their twin chains, helper collector feeds between the lines
     references = [0.5, (cap_unit(layout, 7), dict(t="br1", b="c1")), 0.5,
@@ -341,16 +362,20 @@ def rows(layout):
                   (chain_unit(layout, "rppd", 0.5, 4, 10, [0, 10], gap=0), dict(n0="vb2s", n10="br2")),
                   0.5, (cap_unit(layout, 10), dict(t="br2", b="c2")), 0.5, tie]
 
+    # the last vcas feed and the vcas2 feeds
+    references += [1.0, well, (pmos, mos("vcas", "pg", "vdd"))] + [(pmos, mos("vcas2", "pg", "vdd"))] * 4 + [well]
+
     # helpers and drivers in pairs
     helpers = [tie, (helper, npn("h1", "a1", "vb1r")), (helper, npn("h1", "f1", "vb1")), tie, 2.0, tie,
                (helper, npn("h2", "a2", "vb2r")), (helper, npn("h2", "f2", "vb2")), tie]
 
-    # line resistors and bleeds along x, the helper collector and cascode bias resistors
+    # line resistors and bleeds along x, and the helper collector resistors
+    # The gap in the fourth line keeps the helper collector heads on their risers.
     resistors = [tie, (resistor_stack(layout, "line_resistors", [
         [(0.5, 64, "vb1r", "vss"), (0.5, 39, "c1", "a1")],
         [(0.5, 64, "vb1", "vss"), (0.5, 39, "c1", "f1")],
         [(0.5, 122, "vcs", "vcr")],
-        [(0.5, 34, "c2", "a2"), (0.5, 34, "c2", "f2"), (1, 8, "cs", "vcas"), (0.5, 4, "hs1", "h1"), (1, 5, "hs2", "h2")],
+        [(0.5, 34, "c2", "a2"), (0.5, 34, "c2", "f2"), 9.82, (0.5, 4, "hs1", "h1"), (1, 5, "hs2", "h2")],
         [(1, 34, "vb2", "vss"), (1, 34, "vb2r", "vss")],
     ]), {}), tie]
 
@@ -368,32 +393,32 @@ def rows(layout):
 # Nets in one group share a track and are listed from left to right.
 TRACKS = [
     # divider and nmos mirror
-    [["vss"], ["vdd"], ["iref"], ["pg"], ["vcr", "h2"], ["vcas"], ["h1", "qc"], ["c2", "qcb"], ["c1", "db"],
-     ["pdb"], ["pd"]],
+    [["vss"], ["vdd"], ["iref"], ["pg"], ["vcr", "h2", "s1"], ["vcas"], ["h1", "qc"], ["c2", "qcb", "vcas2"],
+     ["c1", "db", "m1", "foot2"], ["foot1", "m2", "s2"], ["t1"], ["t2"], ["pdb"], ["pd"]],
 
     # pmos mirror and references
-    [["vdd"], ["vss"], ["c1", "k2", "f2"], ["pg", "f1", "cs", "br2"], ["c2"], ["br1", "er1", "vb2s"],
-     ["vb1s", "pdb", "qcb"], ["k1", "pd", "a2"], ["vcr"], ["vcs", "hs1"], ["a1"], ["hs2"], ["qc"]],
+    [["vdd"], ["vss"], ["c1", "k2", "f2"], ["pg"], ["f1", "br2"], ["c2", "vcas2"], ["br1", "er1", "vb2s"],
+     ["vb1s", "pdb", "qcb"], ["k1", "pd", "a2"], ["vcr", "vcas"], ["vcs", "hs1"], ["a1"], ["hs2"], ["qc"]],
 
     # helpers and resistors
-    [["vss"], ["vb1r", "c1", "hs1"], ["vcs", "a2", "vcas"], ["a1"], ["vb1", "vb2r", "f2"], ["h1"], ["c2", "vcr"],
-     ["vb2"], ["f1"], ["h2"], ["cs"], ["hs2"]],
+    [["vss"], ["vb1r", "c1", "hs1"], ["vcs", "a2"], ["a1"], ["vb1", "vb2r", "f2"], ["h1"], ["c2", "vcr"],
+     ["vb2"], ["f1"], ["h2"], ["hs2"]],
 
     # capacitors
     [["vss"], ["a1", "vb2", "f2"], ["vb1"], ["f1"]],
 
     # top ports
-    [["vb1"], ["vcas"], ["vb2"]],
+    [["vb1"], ["vcas"], ["vcas2"], ["vb2"]],
 ]
 
 # Metal4 risers and ports by x in the placement frame, before the origin moves to the lower-left
 # corner. The core ties vb1s to vb1r and vb2s to vb2r, so those ports sit side by side.
 BOTTOM_PORTS = {"iref": 33.0, "vb1r": 36.35, "vb1s": 37.85, "vdd": 42.6, "vb2s": 44.95, "vb2r": 46.3,
                 "pdb": 47.65, "vss": 50.0, "pd": 53.05, "qc": 105.9}
-RISERS = {"vb1": 13.45, "pg": 27.85, "vcs": 32.1, "h1": 33.9, "c2": 34.55, "c1": 38.95, "vcr": 52.05,
-          "a1": 57.25, "f1": 60.8, "vb2": 72.7, "hs1": 74.45, "h2": 78.2, "qcb": 78.85, "cs": 79.5,
-          "a2": 80.15, "hs2": 80.8, "f2": 90.4, "vcas": 114.3}
-TOP_PORTS = {"vb1": 21.25, "vcas": 63.75, "vb2": 106.3}
+RISERS = {"vb1": 13.45, "pg": 27.85, "vcs": 32.1, "h1": 33.9, "c2": 34.55, "c1": 38.6, "vcr": 52.05,
+          "a1": 57.25, "f1": 60.8, "vb2": 72.7, "hs1": 74.45, "h2": 78.2, "qcb": 78.85, "a2": 80.15,
+          "hs2": 80.8, "f2": 90.4, "vcas": 123.23, "vcas2": 128.21}
+TOP_PORTS = {"vb1": 21.25, "vcas": 63.75, "vcas2": 66.75, "vb2": 106.3}
 
 
 class Floor:

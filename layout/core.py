@@ -12,10 +12,12 @@ CHANNEL_TRACK = 2.5
 LINE_WIDTH = 1.0
 
 # channel tracks from the bias upward; gs and gf come from stage 1 alone, and
-# stage 2 holds the high-gain state with its gs on vss and its gf on vdd
-TRACKS = ["vb1", "vb2", "vcas", "vss", "vdd", "gs", "gf"]
-BIAS_LINES = ["vb1", "vb2", "vcas"]
-TIES = {"gs": "vss", "gf": "vdd"}
+# stage 2 takes its cascode base from vcas2 and holds the high-gain state with
+# its gs on vss and its gf on vdd
+TRACKS = ["vb1", "vb2", "vcas", "vcas2", "vss", "vdd", "gs", "gf"]
+STAGE_LINES = ["vb1", "vb2", "vcas", "vss", "vdd", "gs", "gf"]
+BIAS_LINES = ["vb1", "vb2", "vcas", "vcas2"]
+SECOND_STAGE = {"vcas": "vcas2", "gs": "vss", "gf": "vdd"}
 COUT = 18.0
 
 # port boxes in core coordinates, filled by draw(); the top cell wires to them
@@ -83,16 +85,17 @@ def draw(layout):
 
     # channel lines from the top of the bias and the bottom of both stages
     drops = {name: [] for name in TRACKS}
-    for name in TRACKS:
+    for name in STAGE_LINES:
         for index in (0, 1):
-            target = TIES.get(name, name) if index == 1 else name
+            target = SECOND_STAGE.get(name, name) if index == 1 else name
             drops[target].append(drop(core, stage_port(index, name), track(target)))
     for name in BIAS_LINES:
         drops[name].append(drop(core, bias_port(name), track(name)))
     PORTS.clear()
+    # vcas2 stays inside the core, so it has no label
     for name, xs in drops.items():
         line = bus(core, xs, track(name))
-        if name not in ("vss", "vdd"):
+        if name not in ("vss", "vdd", "vcas2"):
             kit.label(core, "Metal4", xs[0], track(name), name)
             PORTS[name] = ("Metal4", line)
 

@@ -135,9 +135,8 @@ def sweep(drops_db):
 def test_fit_points_stop_at_the_limit():
     x, y = sweep([0.0, 0.3, 0.8, 1.2, 2.0])
     assert model.points_within(x, y, 1.0) == 3
-    assert model.points_within(x, y, 1.0, first_past=True) == 4
-    assert model.points_within(x, y, 1.5, first_past=True) == 5
-    assert model.points_within(x, y, 3.0, first_past=True) == 5
+    assert model.points_within(x, y, 1.5) == 4
+    assert model.points_within(x, y, 3.0) == 5
 
 
 def test_fit_points_end_at_the_first_fall_past_the_limit():

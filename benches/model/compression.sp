@@ -1,4 +1,4 @@
-Haavi model, gain compression of one stage at 24 GHz with the output load of the second stage
+Haavi model, gain compression at 24 GHz of both stages in the chain of the core, high-gain state
 .include cells/coil.sp
 .include cells/match.sp
 .include cells/returns.sp
@@ -9,33 +9,32 @@ ren enp en 1k
 vstep gstep 0 0
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
 xen en gstep iref irefi vcas pd pdb qc gs gf vdd 0 enable
-xb irefi vb1 vb2 vcas vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
+xb irefi vb1 vb2 vcas vcas2 vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
 
-* the quiet stage loads the lines as the first stage does in the macro
+* tone of pin_dbm available from a 50 ohm source through lg
+* each stage is measured in its place in the chain, because stage 2 compresses far earlier behind
+* stage 1 than behind a linear source of the same 24 ghz impedance
+.param pin_dbm=-40
+vtone src 0 sin(0 {sqrt(8*50*1m*pow(10, pin_dbm/10))} 24e9)
+rs src p1 50
+xlg p1 in1 coil l={lg}
 xs1 in1 ld1 vb1 vb2 vcas 0 vdd rtn1 rtnc1 vdd 0 stage
-rt1 in1 0 50
 xld1 vdd ld1 coil l={ld1}
 xret1 rtn1 0 ret l={lret} r={rret}
 xretc1 rtnc1 0 ret l={lretc} r={rretc}
-
-* measured stage, tone of pin_dbm available from a 50 ohm source
-.param pin_dbm=-40
-vtone src 0 sin(0 {sqrt(8*50*1m*pow(10, pin_dbm/10))} 24e9)
-rs src in2 50
-xs2 in2 ld2 vb1 vb2 vcas 0 vdd rtn2 rtnc2 vdd 0 stage
+xs2 ld1 ld2 vb1 vb2 vcas2 0 vdd rtn2 rtnc2 vdd 0 stage
 xld2 vdd ld2 coil l={ld2}
 xcout ld2 out cout
 rl out 0 50
 xret2 rtn2 0 ret l={lret} r={rret}
 xretc2 rtnc2 0 ret l={lretc} r={rretc}
 
-.save v(in2) v(ld2)
+.save v(src) v(in1) v(ld1) v(ld2)
 
 .control
 set num_threads=1
-* each power from a settled start, read from 3 to 6 ns as in the compression deck of the macro,
-* because a stepped sweep lets the bias drift with the drive and reads up to 0.15 db less compression
-foreach dbm -40 -14 -10 -8 -6 -4
+* each power from a settled start, read from 3 to 6 ns as in the compression deck of the macro
+foreach dbm -40 -32 -29 -27 -25 -23 -21 -19
   alterparam pin_dbm = $dbm
   reset
   tran 1p 6n 0 2p
