@@ -5,9 +5,8 @@ Haavi bias line settling after a rising en, from a settled off state, no tone
 .include build/extracted/top.spice
 .include cells/haavi.sp
 
-* KLU solves the extracted macro 10 to 20 percent faster than the default solver, with the same
-* figures to the last printed digit at tt. The supply and step decks find no operating point with it.
-.option klu
+* No KLU here, unlike the wake decks. With the one-shot fault at ss_hot it found no power-down
+* operating point, where the default solver does.
 
 vsup vdd 0 {vdd}
 ven enp 0 pwl(0 0 5n 0 5.1n {vlogic})

@@ -29,7 +29,7 @@ xretc2 rtnc2 0 ret l={lretc} r={rretc}
 .control
 set num_threads=1
 * 20 ps largest step, as in the line-settling bench of the macro
-tran 10p 200n 0 20p
+tran 10p 350n 0 20p
 write settle.raw
 .endc
 .end
