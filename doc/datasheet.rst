@@ -1,7 +1,7 @@
 Haavi 24 GHz low-noise amplifier
 ================================
 
-Haavi is a receive low-noise amplifier hard macro for 24 GHz radar and short-range radio on IHP SG13G2. Two identical npn13G2 fT-doubler cascode stages give about 21 dB of gain with a noise figure near 4 dB at the typical corner. A gstep pin selects a low-gain state about 11 dB lower for strong signals. A beta-helper mirror biases both stages from a 20 uA reference. An enable pin powers the macro down to under a microamp and wakes it within 68 ns. The macro has no trim, so every figure is untrimmed.
+Haavi is a receive low-noise amplifier hard macro for 24 GHz radar and short-range radio on IHP SG13G2. Two identical npn13G2 fT-doubler cascode stages give about 21 dB of gain with a noise figure near 4 dB at the typical corner. A gstep pin selects a low-gain state about 11 dB lower for strong signals. A beta-helper mirror biases both stages from a 20 uA reference. An enable pin powers the macro down to under a microamp and wakes it within 73 ns. The macro has no trim, so every figure is untrimmed.
 
 Every figure below is marked with what produced it:
 
@@ -18,7 +18,7 @@ Every figure below is marked with what produced it:
    * - model
      - The Python model (``haavi.model``), built at the same corner from block simulations of the extracted stage, bias and enable.
 
-Unless another run is named, figures come from the whole ``make signoff`` run of both configurations on commit 3bc2830 (2026-12-24, signoff/core.toml SIGNOFF PASS, signoff/haavi.toml SIGNOFF OPEN with the low-gain noise figure and compression rows listed in signoff/pending), whose full table is at the end of this document. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C). Min and max are over these five corners. Mismatch spreads are over ten fixed-seed samples at tt.
+Unless another run is named, figures come from the whole ``make signoff`` run of both configurations on commit 36af5b8 (2026-12-24, signoff/core.toml SIGNOFF PASS). signoff/haavi.toml ended SIGNOFF FAIL in that run on the model's line-settling term at ss_hot and on the one-shot fault, both mended in the testbenches of commit 1a5297b with no change to the circuit, and the model's line settling is given from the model_settle bench of that commit. The full table of the clean-clone CI run is at the end of this document. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C). Min and max are over these five corners. Mismatch spreads are over ten fixed-seed samples at tt.
 
 Ports
 -----
@@ -74,7 +74,67 @@ Gain states
      - High-gain state, the state of the specification's rows.
    * - high
      - high
-     - Low-gain state. Stage 1's steering pair takes 53 to 65 percent of its current at the cascode emitter to vdd, and its switched feedback branch holds the input match.
+     - Low-gain state. Stage 1's steering pair takes 55 to 65 percent of its current at the cascode emitter to vdd, and its switched feedback branch holds the input match.
+
+DC operating point
+------------------
+
+Each stage's cascode base has a line of its own: vcas for stage 1 (and the gain step's gs switch) and vcas2 for stage 2. Each line is a shunt of two npn13G2 junctions at about the stages' current density under a level shift of 50 uA, fed from the bias's pmos mirror. The rsil part of the level shift follows Q1's emitter drop, and its rppd part sets Q1's collector-base headroom (x - b1). The line thus follows vbe(Q1) + vbe(Q3) + ve1, and the headroom holds over the corners where a fixed drop under vdd left Q1's collector-base junction 0.07 V forward at ss_cold. Stage 2's split between Q1's headroom and Q3's collector-base voltage is set by the ceilings at ff, 85 C and 2.5 V, because a sweep of it at ss_cold moved the compression by under 0.05 dB (see the note on cascode headroom and compression). Figures are from the dcop bench, high-gain state (extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Node or voltage (V)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - vdd
+     - 2.4
+     - 2.3
+     - 2.3
+     - 2.5
+     - 2.5
+   * - vcas (stage 1)
+     - 2.071
+     - 2.163
+     - 2.052
+     - 1.943
+     - 2.097
+   * - vcas2 (stage 2)
+     - 2.046
+     - 2.161
+     - 2.015
+     - 1.900
+     - 2.089
+   * - x - b1, stage 1
+     - 0.267
+     - 0.245
+     - 0.279
+     - 0.259
+     - 0.241
+   * - x - b1, stage 2
+     - 0.242
+     - 0.243
+     - 0.242
+     - 0.217
+     - 0.233
+   * - ld - b3, stage 1
+     - 0.313
+     - 0.122
+     - 0.245
+     - 0.539
+     - 0.381
+   * - ld - b3, stage 2
+     - 0.327
+     - 0.112
+     - 0.272
+     - 0.570
+     - 0.377
+
+In the low-gain state stage 1's x - b1 is 0.03 to 0.05 V larger, because Q3 then carries only the unsteered share. The greatest collector-base voltage of Q3 and of the steering pair is 0.570 V at ff, 85 C and 2.5 V, against a project ceiling of 0.58 V, where (M - 1) beta of the npn13G2 nears 1. In power-down the feed and the foot of both shunts are cut, an nmos joins vcas2 to vcas, and the rhigh divider holds both lines at 0.6 of vdd. The feeds of both lines are thirteen 50 uA mirror units, against a 180 uA feed for the fixed drop before, and the active current at tt rose from 10.01 to 10.49 mA.
 
 Performance
 -----------
@@ -94,89 +154,89 @@ Performance
    * - S21 at 24 GHz (dB)
      - high
      - at least 13
-     - 18.02
-     - 20.89
-     - 24.04
-     - 19.98 to 22.51
+     - 18.22
+     - 20.96
+     - 23.98
+     - 19.84 to 22.27
      - extracted
    * - S21 at 24 GHz (dB)
      - low
      -
-     - 7.67
-     - 9.94
-     - 12.46
+     - 7.28
+     - 9.96
+     - 12.49
      -
      - extracted
    * - S21 step, high less low (dB)
      - both
      - 8 to 14
-     - 9.27
-     - 10.96
+     - 9.64
+     - 11.00
      - 11.90
-     - 10.52 to 11.96
+     - 10.09 to 12.32
      - extracted
    * - S11, 23 to 25 GHz, greatest (dB)
      - high
      - at most -9 (-12 project)
-     - -24.70
-     - -24.70
-     - -14.96
+     - -25.93
+     - -24.98
+     - -15.39
      -
      - extracted
    * - S11, 23 to 25 GHz, greatest (dB)
      - low
      - at most -9
-     - -22.46
-     - -20.82
-     - -13.81
+     - -21.69
+     - -20.99
+     - -13.83
      -
      - extracted
    * - S22, 23 to 25 GHz, greatest (dB)
      - high
      - at most -10
-     - -13.62
+     - -13.63
      - -12.18
-     - -10.84
+     - -10.83
      -
      - extracted
    * - S22, 23 to 25 GHz, greatest (dB)
      - low
      - at most -10
      - -13.62
-     - -12.19
-     - -10.79
+     - -12.20
+     - -10.80
      -
      - extracted
    * - Noise figure at 24 GHz (dB)
      - high
      - at most 6.0
      - 2.88
-     - 4.05
-     - 5.30
+     - 4.04
+     - 5.24
      -
      - extracted
    * - Noise figure at 24 GHz (dB)
      - low
      - at most 8.0
-     - 8.02
+     - 8.03
      - 9.51
-     - 10.67
+     - 10.80
      -
      - extracted, missed
    * - Rollett K, 1 to 60 GHz, least
      - high
      - above 1
-     - 5.08
-     - 6.60
-     - 8.58
+     - 5.11
+     - 6.57
+     - 8.40
      -
      - extracted
    * - Rollett K, 1 to 60 GHz, least
      - low
      - above 1
-     - 9.49
-     - 12.19
-     - 14.58
+     - 9.55
+     - 12.17
+     - 15.09
      -
      - extracted
    * - abs(delta), 1 to 60 GHz, greatest
@@ -198,56 +258,88 @@ Performance
    * - K of each stage two-port, least
      - both
      - above 1
-     - 1.330
-     - 1.427
-     - 1.535
+     - 1.332
+     - 1.424
+     - 1.521
      -
      - extracted
    * - 1 dB band (GHz)
      - high
      -
-     - 17.74 to 27.06 (ss_hot)
-     - 17.45 to 28.76
-     - 16.29 to 30.34 (ff_cold)
+     - 17.79 to 27.18 (ss_hot)
+     - 17.44 to 28.80
+     - 16.30 to 30.33 (ff_cold)
      -
      - model
    * - 1 dB band (GHz)
      - low
      -
-     - 18.62 to 27.23 (ss_hot)
-     - 18.42 to 28.90
-     - 17.23 to 30.75 (ff_cold)
+     - 18.63 to 27.26 (ss_hot)
+     - 18.42 to 28.92
+     - 17.24 to 30.72 (ff_cold)
      -
      - model
    * - Input P1dB at 24 GHz (dBm)
      - high
      - at least -20 (stretch)
-     - -22.18
-     - -18.13
-     - -11.87
+     - -23.90
+     - -20.03
+     - -14.11
      -
      - model
    * - Input P1dB at 24 GHz (dBm)
+     - high
+     - at least -20 at ss_cold (project)
+     - -23.88 (ss_cold)
+     -
+     -
+     -
+     - extracted, missed
+   * - Input P1dB at 24 GHz (dBm)
      - low
      - at least -15
-     - -17.23
-     - -13.61
-     - -9.18
+     - -16.80
+     - -13.36
+     - -8.10
      -
      - model, missed
+   * - Input P1dB at 24 GHz (dBm)
+     - low
+     - at least -15 at ss_cold (project)
+     - -16.75 (ss_cold)
+     -
+     -
+     -
+     - extracted, missed
+   * - Q1 headroom x - b1, least of both stages (V)
+     - both
+     - at least 0.2 (project)
+     - 0.217
+     - 0.242
+     - 0.243
+     -
+     - extracted
+   * - Collector-base voltage of Q3 and the steering pair at 2.5 V and 85 C, greatest (V)
+     - both
+     - at most 0.58 (project)
+     - 0.455
+     - 0.512
+     - 0.570
+     -
+     - extracted
    * - Active supply current (mA)
      - high
      - at most 12 at tt
      -
-     - 10.01
+     - 10.49
      -
-     - 9.55 to 11.16
+     - 9.67 to 11.49
      - extracted
    * - Active supply current (mA)
      - low
      - at most 12 at tt
      -
-     - 10.02
+     - 10.51
      -
      -
      - extracted
@@ -256,15 +348,15 @@ Performance
      - at most 2 at ff_hot
      -
      -
-     - 0.973
+     - 0.962
      -
      - extracted
    * - Wake-up (ns)
      - high
      - at most 200
-     - 36.4
-     - 48.2
-     - 67.5
+     - 42.6
+     - 53.6
+     - 72.1
      -
      - extracted
    * - Wake-up (ns)
@@ -272,58 +364,58 @@ Performance
      - at most 200 at ss_hot
      -
      -
-     - 70.9
+     - 73.1
      -
      - extracted
    * - Bias lines within 1 mV after en (ns)
      - high
      - at most 200
-     - 74.2
-     - 94.4
-     - 110.9
-     - 92.5 to 95.4
+     - 73.7
+     - 95.7
+     - 112.8
+     - 94.9 to 97.4
      - extracted
    * - Step time, lines within 1 mV after gstep (ns)
      - both
      - at most 100
-     - 36.8
-     - 48.5
-     - 64.9
+     - 24.1
+     - 29.9
+     - 35.1
      -
      - extracted
    * - Greatest npn13G2 Vce at 2.5 V and 85 C (V)
      - high
      - at most 1.5
      - 1.361
-     - 1.408
-     - 1.437
+     - 1.407
+     - 1.436
      -
      - extracted
    * - Greatest npn13G2 Vce at 2.5 V and 85 C (V)
      - low
      - at most 1.5
      - 1.361
-     - 1.408
-     - 1.437
+     - 1.407
+     - 1.436
      -
      - extracted
    * - Top cell area (um2)
      -
      - reported
      -
-     - 63,483
+     - 64,659
      -
      -
      - layout
 
 The band edges are those of the model, which agree with the extracted macro's within a few MHz at every corner (the model benches print both). The Vce limit and the reference cascode rows run at 2.5 V and 85 C at every process, which is why their min is taken there. In the low-gain state the largest Vce is still that of the bias's line 2 driver, so the two rows read the same.
 
-The stretch rows are a noise figure of at most 5 dB at tt, met on the extracted macro (4.05 dB), and an input P1dB of at least -20 dBm from the model, met at every corner but ss_cold (-22.18 dBm, and -19.98 dBm at ss_hot). Two low-gain rows are missed and listed in signoff/pending: the noise figure, because the steered current's partition noise and stage 2 behind a stage 1 of about 0 dB add 4 to 6 dB, and the input P1dB at ss_cold and ss_hot, where stage 2's Q1 saturates at a small swing.
+The stretch rows are a noise figure of at most 5 dB at tt, met on the extracted macro (4.04 dB), and an input P1dB of at least -20 dBm from the model, met at tt (-20.03 dBm) and the fast corners and missed at ss_cold (-23.90 dBm) and ss_hot (-21.94 dBm). Four rows are missed and listed in signoff/pending: the low-gain noise figure, because the steered current's partition noise and stage 2 behind a stage 1 of about 0 dB add 4 to 6 dB, the low-gain input P1dB of the model, and the measured input P1dB at ss_cold in both states. Stage 2's input swing on its Q1 and Q2 base-emitter junctions sets the compression at the slow corners, so more headroom on Q1 did not move it.
 
 Gain step
 ---------
 
-gstep is translated by a latch that draws no static current: the enable's supply current changes by at most 1.6 nA with gstep while active and by at most 0.14 nA in power-down (enable bench, extracted). From a gstep edge, gf and gs cross their midpoints within 3.3 to 7.8 ns over the corners (enable bench, extracted). The step time is taken from the gstep edge until stage 1's b1 and b2, vb1, vb2 and vcas all stay within 1 mV of their new values, on a tone-free deck at a 20 ps step. It is 64.9 ns at ss_hot and 36.8 ns at ff_cold with gstep rising, and at most 18.2 ns with gstep falling (extracted). Rising is the slower edge, because gs charges the 0.6 pF steering bypass from vcas and vcas recovers through the bias's 2.1 kohm cascode feed. With a -40 dBm tone at ss_hot the output is within 1 dB of its new amplitude 39.3 ns after gstep rises and 3.9 ns after it falls (extracted), and the gain steps from 17.72 to 8.53 dB.
+gstep is translated by a latch that draws no static current: the enable's supply current changes by at most 1.6 nA with gstep while active and by at most 0.14 nA in power-down (enable bench, extracted). From a gstep edge, gf and gs cross their midpoints within 3.3 to 7.8 ns over the corners (enable bench, extracted). The step time is taken from the gstep edge until stage 1's b1 and b2, vb1, vb2 and vcas all stay within 1 mV of their new values, on a tone-free deck at a 20 ps step. It is 35.1 ns at ss_hot and 24.1 ns at ff_cold with gstep rising, and at most 16.5 ns with gstep falling (extracted). Rising is the slower edge, because gs charges the 0.6 pF steering bypass from vcas, and stage 1's b1 is the last node to settle. With a -40 dBm tone at ss_hot the output is within 1 dB of its new amplitude 23.3 ns after gstep rises and 3.9 ns after it falls (extracted), and the gain steps from 17.95 to 8.36 dB.
 
 S-parameters and stability
 --------------------------
@@ -346,20 +438,57 @@ The noise figure is taken from .noise on the extracted macro with the 50 ohm sou
 Power-down and wake-up
 ----------------------
 
-In power-down (en low) the reference is opened, every mirror node is clamped and a 6.5 MOhm rhigh divider holds the cascode bias at 0.6 of vdd, so that no npn13G2 sees more than 1.5 V. The supply current counts the reference source. It is 0.973 uA at ff_hot, 2.5 V and 85 C, with gstep low or high, against a limit of 2 uA.
+In power-down (en low) the reference is opened, every mirror node is clamped, the feed and the foot of both cascode shunts are cut, and a 6.5 MOhm rhigh divider holds both cascode lines at 0.6 of vdd, so that no npn13G2 sees more than 1.5 V. The supply current counts the reference source. It is 0.962 uA at ff_hot, 2.5 V and 85 C, with gstep low or high, against a limit of 2 uA.
 
-On a rising en the clamps are released within 1.58 ns (enable bench, extracted), and a one-shot quick-charge pulse (57.2 to 95.5 ns over the corners) shorts the bias filter resistors so that the bias lines are charged before the pulse ends. The wake-up time is measured from en rising until the output of a -40 dBm tone stays within 1 dB of its settled amplitude. It is 48.2 ns at tt and 67.5 ns at the slowest corner (ss_hot). After off gaps of 20, 70 and 150 ns the one-shot has reset, and the wake at ss_hot is 51.1, 62.2 and 66.5 ns. With gstep held high through power-down and the wake, the macro comes up in the low-gain state within 70.9 ns at ss_hot. The tone decks run at a 5 ps largest step, which against 4 ps moved the wake by 0.13 ns at most.
+On a rising en the clamps are released within 1.58 ns (enable bench, extracted), and a one-shot quick-charge pulse (57.4 to 95.8 ns over the corners) shorts the bias filter resistors so that the bias lines are charged before the pulse ends. The wake-up time is measured from en rising until the output of a -40 dBm tone stays within 1 dB of its settled amplitude. It is 53.6 ns at tt and 72.1 ns at the slowest corner (ss_hot). After off gaps of 20, 70 and 150 ns the one-shot has reset, and the wake at ss_hot is 55.0, 66.6 and 70.9 ns. With gstep held high through power-down and the wake, the macro comes up in the low-gain state within 73.1 ns at ss_hot. The tone decks run at a 5 ps largest step, which against 4 ps moved the wake by 0.13 ns at most.
 
 .. image:: plots/wake.png
 
-The plot (``make plots``, extracted macro) shows the output envelope against its settled value at tt and at ss_hot. The model's first-order wake term, the pulse plus the decay of each line's error to 1 mV with its own fitted time constant, gives 94.9 ns at tt against 94.4 ns from the line-settling bench.
+The plot (``make plots``, extracted macro) shows the output envelope against its settled value at tt and at ss_hot. The model's first-order wake term, the pulse plus the decay of each line's error to 1 mV with its own fitted time constant, gives 96.3 ns at tt against 95.7 ns from the line-settling bench, and 112.6 against 112.8 ns at ss_hot (model_settle bench of commit 1a5297b).
 
 Compression
 -----------
 
 .. image:: records/compression.png
 
-``make compression`` swept a 24 GHz tone into the extracted core, before the whole macro was drawn, from a settled active start, at tt and ss_hot, from -40 to -10 dBm in the high-gain state and to -4 dBm in the low-gain state (doc/records/compression.csv). The measured input P1dB is -20.00 dBm at tt and -21.91 dBm at ss_hot in the high-gain state, and -13.36 dBm at tt and -16.37 dBm at ss_hot in the low-gain state (extracted core). The record was not run again on the drawn macro. On the drawn macro the model gives -18.13 dBm (high-gain, 1.9 dB above the record, because its single-stage sweep does not see stage 1 ahead of stage 2) and -13.61 dBm (low-gain, 0.25 dB under the record, with each stage's cubic taken in place in the chain) at tt.
+``make compression`` swept a 24 GHz tone into the extracted macro on commit 36af5b8, from a settled active start and read from 3 to 6 ns, at tt, ss_cold and ss_hot, from -40 to -10 dBm in the high-gain state and to -4 dBm in the low-gain state (doc/records/compression.csv), and ran both model benches at the same corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 16 16 16
+
+   * - State
+     - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+   * - high
+     - input P1dB, measured (dBm)
+     - -19.95
+     - -23.98
+     - -21.87
+   * - high
+     - input P1dB, model (dBm)
+     - -20.03
+     - -23.90
+     - -21.94
+   * - high
+     - ld2 peak at the measured P1dB (V)
+     - 0.330
+     - 0.263
+     - 0.191
+   * - low
+     - input P1dB, measured (dBm)
+     - -12.93
+     - -16.77
+     - -15.91
+   * - low
+     - input P1dB, model (dBm)
+     - -13.36
+     - -16.80
+     - -15.47
+
+The model takes each stage's cubic in place in the chain in both states and reads within 0.08 dB of the record in the high-gain state and within 0.44 dB in the low-gain state. Signoff also measures both states at ss_cold from four tone powers about the 1 dB point (benches compression_cold and compression_cold_low): -23.88 and -16.75 dBm, against the project's -20 and -15 dBm. Stage 2 sets the compression in both states. At the slow corners its input swing at the 1 dB point (134 mV peak at ss_cold) drives its Q1 and Q2 base-emitter junctions into their exponential, and at -40 C stage 1 has 2 dB more gain, so the headroom of Q1 does not set it.
 
 Temperature
 -----------
@@ -373,7 +502,7 @@ Layout
 
 .. image:: top.png
 
-The macro (``make gds``, picture by ``make png``) is 192.5 by 329.8 um, 63,483 um2. Both stages are one 72.0 by 95.6 um cell placed twice in one orientation at the top, with the input at the left and the output through Cout at the right. The bias block (127.4 by 161.9 um) sits below a channel that carries vb1, vb2, vcas, vss, vdd, gs and gf to the stages, and the enable block (86.2 by 28.0 um) below the bias, far from the RF path, with its one-shot at its right end. In each stage a ptap1 stands in every gap between the npn13G2 columns, so that every point of each emitter is within 7.2 um of a tap. Every drawn cell is clean in the kit's DRC deck and matched in LVS in signoff/core.toml, whose LEF check passes on the top cell. The kit's antenna deck finds no violation on the top cell (``make antenna``).
+The macro (``make gds``, picture by ``make png``) is 192.5 by 335.9 um, 64,659 um2. Both stages are one 72.0 by 95.6 um cell placed twice in one orientation at the top, with the input at the left and the output through Cout at the right. The bias block (141.2 by 165.5 um) sits below a channel that carries vb1, vb2, vcas, vcas2, vss, vdd, gs and gf to the stages, and the enable block (86.2 by 28.0 um) below the bias, far from the RF path, with its one-shot at its right end. In each stage a ptap1 stands in every gap between the npn13G2 columns, so that every point of each emitter is within 7.2 um of a tap. Every drawn cell is clean in the kit's DRC deck and matched in LVS in signoff/core.toml, whose LEF check passes on the top cell. The kit's antenna deck finds no violation on the top cell (``make antenna``).
 
 The density of each layer over the cell's box is given below (``make density``, the kit's density deck with the area of each layer computed over the box). It is left to the chip's fill, because every global minimum of the deck is missed on a cell this small, and the deck's 800 um window rules cannot be judged on it. The maxima and the slit rules are met.
 
@@ -391,15 +520,15 @@ The density of each layer over the cell's box is given below (``make density``, 
      - TopMetal1
      - TopMetal2
    * - Density (%)
-     - 2.48
-     - 0.72
-     - 1.85
-     - 2.57
-     - 4.79
-     - 4.85
-     - 18.92
-     - 14.60
-     - 1.54
+     - 2.89
+     - 0.97
+     - 1.95
+     - 2.67
+     - 5.08
+     - 5.01
+     - 18.57
+     - 14.33
+     - 1.52
 
 The LEF abstract (``make lef``, build/lef/top.lef, macro top, class BLOCK) gives each pin on its own metal and the rest of every metal layer as obstruction. Places are from the macro's lower-left corner.
 
@@ -412,11 +541,11 @@ The LEF abstract (``make lef``, build/lef/top.lef, macro top, class BLOCK) gives
      - Metal
      - Connects to
    * - in
-     - left edge, y 264.2 to 268.2 um
+     - left edge, y 270.3 to 274.3 um
      - TopMetal1
      - the input coil from rfin
    * - out
-     - right edge, y 257.2 to 275.2 um
+     - right edge, y 263.3 to 281.3 um
      - TopMetal2
      - the 50 ohm output
    * - ld1, ld2
@@ -428,11 +557,11 @@ The LEF abstract (``make lef``, build/lef/top.lef, macro top, class BLOCK) gives
      - Metal5
      - ground
    * - rtn1, rtn2
-     - pads of 7.1 by 8 um from x 34.7 and 116.7 um, y 234.2 um
+     - pads of 7.1 by 8 um from x 34.7 and 116.7 um, y 240.3 um
      - TopMetal2
      - ground, from the chip's TopMetal2 ground plane above them
    * - en, gstep, iref
-     - bottom edge, x 44.2, 48.2 and 72.2 um, 1 um wide
+     - bottom edge, x 37.8, 41.8 and 65.8 um, 1 um wide
      - Metal3
      - the logic inputs and the 20 uA reference
    * - vss, vdd
@@ -445,7 +574,7 @@ The emitter returns rtn1 and rtn2 do not reach the edge. Each stage's emitter st
 Model
 -----
 
-The model (``haavi.model``) cascades Lg, the wiring of the top cell on in, both stages as two-ports, the load coils with the wiring on ld1 and ld2, Cout and the wiring on out. It combines the stage noise two-ports by Friis over available gains, applies a cubic compression term to each stage's own input amplitude, and adds a first-order settling term for the bias lines. Four command benches run it at every corner: model (S21 and compression, high-gain state), model_noise (noise), model_settle (line settling) and model_low (S21, noise and compression in the low-gain state). Its S21 at 24 GHz agrees with the extracted macro within 0.010 dB in the high-gain state and 0.008 dB in the low-gain state (rows model_s21 and model_low_s21, at most 0.5 dB). In the low-gain state each stage's cubic is taken in place in the two-stage chain and fitted within 1 dB of its own compression, because stage 2 compresses earlier behind stage 1 than behind a linear source of the same impedance. The high-gain model takes its cubic from one stage driven alone, as before the gain step.
+The model (``haavi.model``) cascades Lg, the wiring of the top cell on in, both stages as two-ports, the load coils with the wiring on ld1 and ld2, Cout and the wiring on out. It combines the stage noise two-ports by Friis over available gains, applies a cubic compression term to each stage's own input amplitude, and adds a first-order settling term for the bias lines. Four command benches run it at every corner: model (S21 and compression, high-gain state), model_noise (noise), model_settle (line settling) and model_low (S21, noise and compression in the low-gain state). Its S21 at 24 GHz agrees with the extracted macro within 0.010 dB in the high-gain state and 0.008 dB in the low-gain state (rows model_s21 and model_low_s21, at most 0.5 dB). In both states each stage's cubic is taken in place in the two-stage chain, because stage 2 compresses earlier behind stage 1 than behind a linear source of the same impedance. The high-gain cubics are fitted on the points within 1.5 dB of each stage's small-signal gain, and the low-gain cubics within 1 dB.
 
 The model's figures before the gain step, with the extracted macro's beside them, are in the design review.
 

@@ -460,8 +460,8 @@ In the high-gain state every row of the specification holds with the steering pa
      - s21_step at ss_cold (10.36 dB) and the enable crossing row enable_step_crossing (4.36 ns at ss_cold and 2.5 V)
    * - G4
      - Input P1dB of -10 dBm is beyond stage 1's follower.
-     - The low-gain row is -15 dBm from the model, with the measured record beside it. It is missed at ss_cold and ss_hot, where stage 2's Q1 saturates at a small swing because x sits near its base at the slow corners. Three attempts are recorded in the note on the low-gain compression.
-     - row ip1db_low (-17.21 dBm at ss_cold, listed in signoff/pending); ``make compression`` (doc/records/compression.csv)
+     - The low-gain row is -15 dBm from the model, with the measured record beside it. It is missed at ss_cold and ss_hot, where stage 2 compresses at a small input swing. Three attempts on the steering pair are recorded in the note on the low-gain compression, and the cascode lines that follow Vbe (next section) moved it by 0.3 to 0.7 dB.
+     - row ip1db_low (-16.80 dBm at ss_cold on commit 36af5b8, listed in signoff/pending); ``make compression`` (doc/records/compression.csv)
    * - G5
      - CI over its CPU budget with the model in both states rerun by the base-feed fault.
      - The low-gain model is a bench of its own (model_low), and the model's noise and wake terms are another (model_noise, split into model_noise and model_settle once the macro was drawn), so the faults rerun neither compression term. The step time comes from a tone-free deck at a 20 ps step at every corner, and one tone deck at ss_hot. The line-settling deck stops at 350 ns (600 ns before; 93.23 against 93.15 ns at tt, 111.92 against 111.95 ns at ss_cold), the supply deck's wake at 230 ns, and the tone decks take a 5 ps largest step (against 4 ps at tt and ss_hot: wake 48.09 against 48.03 ns and 67.23 against 67.10 ns, gain 20.831 against 20.873 dB and 17.867 against 17.961 dB, in 74 percent of the time).
@@ -574,6 +574,101 @@ The CPU time of a whole run moves more between runs than the drawn macro added. 
 
 Not checked: the current density of the core's 1 um Metal4 vdd track against the kit's electromigration rules. In the high-gain state the vdd pin carries about 1 mA (10.0 mA in all less the 9.0 mA that the stage devices draw through the load coils, by the dcop bench's stage currents), but in the low-gain state stage 1's steering pair draws another 2.4 to 2.9 mA (53 to 65 percent of the stage's 4.5 mA) from that track. The top cell's own supply straps are 4 um of Metal5.
 
+Headroom that follows Vbe
+-------------------------
+
+The cascode base of each stage now has a line of its own, vcas for stage 1 and the gain step and vcas2 for stage 2, in place of one line hung a fixed 2.1 kohm drop under vdd. Each line is a shunt of two npn13G2 of one emitter (about the stages' current density) under a level shift, with the foot of the shunt on an hv nmos that pdb opens in power-down. The level shift is an rsil of 2.8 kohm and an rppd (4.1 kohm on vcas, 5.4 kohm on vcas2) that carry 50 uA from five units of the iref nmos mirror, so its rsil part follows Q1's emitter drop as the line-1 reference's emitter string does. The feeds are pmos mirror units of 50 uA, nine on vcas and four on vcas2. In power-down the feeds and the sinks are off with the mirrors, the feet are open, an nmos on pd joins vcas2 to vcas, and the rhigh divider alone holds both lines. The bias was redrawn with both lines (141.2 by 165.5 um), the core's channel carries vcas2 to stage 2, and every cell stays clean in DRC and matched in LVS. Unless another run is named, the figures are those of the whole ``make signoff`` run on commit 36af5b8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - Fix or decision
+     - Covered by
+   * - H1
+     - Q1 saturates at the slow corners (x - b1 -0.07 V at ss_cold).
+     - Both lines follow vbe(Q1) + vbe(Q3) + ve1. x - b1 is 0.217 to 0.279 V in the high-gain state and up to 0.324 V in the low-gain state. The headroom did not move the compression, which stage 2's input swing sets (see the note on cascode headroom and compression).
+     - rows headroom and headroom_hot (0.217 V at ff_hot, at least 0.2), fault level_shift_unfed
+   * - H2
+     - The high-gain model's compression read 1.9 dB high.
+     - Both stages' cubics are taken in place in the chain, from a two-stage deck, fitted on the points within 1.5 dB of each stage's small-signal gain. A fit within 1 dB read 0.3 to 0.6 dB early, because stage 2 compresses more slowly than a cubic near its 1 dB point.
+     - ``make compression`` on commit 36af5b8: model against measured -0.08, +0.08 and -0.07 dB at tt, ss_cold and ss_hot
+   * - H5
+     - A Vbe stack on vcas would clamp the power-down divider.
+     - The foot of each shunt is an hv nmos on pdb and its feed is off with the pmos mirror. The greatest power-down Vce is 1.314 V at ff, 85 C and 2.5 V.
+     - rows vce_max and idd_off (0.962 uA at ff_hot)
+   * - H6
+     - The headroom sum left out Ve1, the Vbe difference of Q3 and Q1 and the xrcas drop.
+     - The rsil part of the level shift carries a reference-ratioed current and follows Ve1, the junctions are at about the stages' density, and the rppd part takes the rest. The collector-base voltage of Q3 and of the steering pair is at most 0.570 V at 2.5 V and 85 C.
+     - row collector_base_hot (at most 0.58 V), ref_cascode_vce_hot (0.326 V)
+   * - H8
+     - At ss_cold the supply leaves 0.35 V for Q1 and Q3 of stage 2 together.
+     - Stage 2 has its own line. A sweep of its split at ss_cold (x - b1 of stage 2 from 0.12 to 0.28 V, Q3's collector-base voltage from 0.23 to 0.07 V, schematic) moved the high-gain P1dB by 0.04 dB, so the split is set by the ceilings at ff, 85 C and 2.5 V. ld2 swings 0.263 V peak at the 1 dB point at ss_cold.
+     - dcop figures stage2_headroom_high_v and stage2_cascode_vcb_high_v, ``make compression`` (ld2_peak_at_p1db), the note on cascode headroom and compression
+
+The first cut fed vcas from six mirror units and left 146 uA in its shunt at ss_cold, where the feed has 0.15 V (see the note on the cascode line feed). With nine units the shunt carries 190 to 350 uA. The model's line-settling term then read 307 ns at ss_hot, because vb1's tail after the pulse now swings through its final value, and the one-shot fault crashed the line-settling deck at ss_hot with KLU. The model's deck now runs 350 ns and the line-settling deck uses the default solver (see the notes on the model's settling window and on the settling deck's solver).
+
+The measured compression rows at ss_cold (four tone powers about the 1 dB point, about 3.2 CPU-minutes for both states) read -23.88 dBm in the high-gain state and -16.75 dBm in the low-gain state, against -20 and -15 dBm. The attempts on the bias (the headroom itself, stage 2's split, a 25 percent larger Q1 current) moved them by 0.0 to 0.6 dB, and both stay in signoff/pending with their best figures.
+
+What moved from the drawn macro with the fixed cascode drop (commit 3bc2830) to the cascode lines that follow Vbe (commit 36af5b8), at the worst corner of each row unless said:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Before
+     - After
+     - Row
+   * - x - b1, least (V)
+     - -0.07 (ss_cold)
+     - 0.217 (ff_hot)
+     - at least 0.2 (project)
+   * - S21 at 24 GHz, least and greatest (dB)
+     - 18.02, 24.04
+     - 18.22, 23.98
+     - at least 13
+   * - S11, 23 to 25 GHz, high / low state (dB)
+     - -14.96 / -13.81
+     - -15.39 / -13.83
+     - at most -9
+   * - NF at 24 GHz, greatest (dB)
+     - 5.30
+     - 5.24
+     - at most 6.0
+   * - Wake-up, greatest (ns)
+     - 67.5
+     - 72.1
+     - at most 200
+   * - Step time, greatest (ns)
+     - 64.9
+     - 35.1
+     - at most 100 (project)
+   * - Step with a tone at ss_hot (ns)
+     - 39.3
+     - 23.3
+     - at most 100 (project)
+   * - Active supply current at tt (mA)
+     - 10.01
+     - 10.49
+     - at most 12
+   * - Power-down supply current at ff_hot (uA)
+     - 0.973
+     - 0.962
+     - at most 2
+   * - Model input P1dB, high gain, ss_cold / tt (dBm)
+     - -22.18 / -18.13
+     - -23.90 / -20.03
+     - at least -20 (stretch)
+   * - Model input P1dB, low gain, ss_cold / ss_hot (dBm)
+     - -17.23 / -16.14
+     - -16.80 / -15.47
+     - at least -15 (project)
+
+The step time fell because vcas now comes from a shunt of a few hundred ohms in place of the 2.1 kohm feed, so gs no longer pulls it down while it charges the steering bypass. The high-gain model's P1dB fell by 1.7 to 1.9 dB because it now sees stage 1 ahead of stage 2, not because the macro compresses earlier: the measured P1dB at tt is -19.95 dBm against -20.00 dBm on the extracted core before the whole macro was drawn.
+
 Planted faults
 --------------
 
@@ -601,6 +696,10 @@ Planted faults
      - circuit and layout
      - The same patch, aimed at the model's line-settling term.
      - model_line_settle (228.9 to 345.1 ns over the corners)
+   * - level_shift_unfed
+     - circuit and layout
+     - The sink of line 1's level shift takes pd on its gate in place of iref in the bias schematic and layout alike, so LVS still matches. The level shift carries no current while active, and vcas sits two junctions above the foot of its stack, with neither the Ve1 term nor Q1's headroom.
+     - headroom (-0.075 V at tt, run outside CI on 36af5b8's patched copy)
    * - steering_off
      - circuit and layout
      - Stage 1's gs is tied to vss in the top cell's schematic and layout in place of the enable's gs, so stage 1's steering pair stays off and only the switched feedback steps the gain.
@@ -618,4 +717,4 @@ Planted faults
      - Haavi has no clocked or synthesisable logic. The enable block is a level translator with a one-shot and a gain-step latch of devices, drawn and simulated from its extracted layout in every macro deck, so no logic bench, flow or logic fault applies.
      - nothing to catch
 
-The figures are those of the whole ``make signoff`` run on commit 3bc2830, the drawn macro.
+The figures are those of the whole ``make signoff`` run on commit 3bc2830, the drawn macro, except level_shift_unfed, whose row figures are in the CI run that the README names.

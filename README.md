@@ -1,6 +1,6 @@
 # Haavi
 
-Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar and short-range radio. Two identical npn13G2 fT-doubler cascode stages carry the gain. A beta-helper mirror biases both stages from a 20 uA reference, and an enable block on sg13_hv devices powers the macro down to below a microamp and wakes it within 68 ns of a rising enable. A gstep pin selects a low-gain state about 10 dB below the default high-gain state, for strong signals. Every block is a hand-written ngspice netlist at transistor level on the PDK's devices, and the whole macro is drawn, extracted and signed off on its extracted netlist.
+Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar and short-range radio. Two identical npn13G2 fT-doubler cascode stages carry the gain. A beta-helper mirror biases both stages from a 20 uA reference, and an enable block on sg13_hv devices powers the macro down to below a microamp and wakes it within 73 ns of a rising enable. A gstep pin selects a low-gain state about 10 dB below the default high-gain state, for strong signals. Every block is a hand-written ngspice netlist at transistor level on the PDK's devices, and the whole macro is drawn, extracted and signed off on its extracted netlist.
 
 ```
                      vdd                  vdd
@@ -9,7 +9,7 @@ Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar
                       |                    |
  rfin --Lg-- [stage 1] ---- ld1 ---- [stage 2] ---- ld2 -- Cout -- rfout
               |  |  |  \  \ gs, gf     |  |  |  \
-            vb1 vb2 vcas rtn1 |      vb1 vb2 vcas rtn2 --ret-- vss
+            vb1 vb2 vcas rtn1 |      vb1 vb2 vcas2 rtn2 --ret-- vss
                \   |   /       |
                 [ bias ] <------ irefi <--[ enable ]<---- iref (20 uA from vdd)
                    ^  pd, pdb, qc  vcas -->  ^   ^
@@ -18,9 +18,11 @@ Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar
 
 Each stage is an fT doubler: Q1 takes the input on its base and, as an emitter follower, drives Q2's base through a cap_cmim, and both collectors join under the cascode Q3. An rppd and cap_cmim shunt feedback from the cascode collector to Q1's base sets the real part of the input, and the external Lg with the series input cap_cmim brings it to 50 ohm. The coils (Q of 12 at 24 GHz, Lg 0.49 nH, Ld1 0.40 nH, Ld2 0.60 nH, set once in cells/match.sp) and the return straps are lumped models outside the drawn macro. An RC snubber on each stage output keeps K above 1 up to 60 GHz and, with a 0.5 pF Cout, brings the output toward 50 ohm.
 
-The gain step is taken in stage 1. A steering pair of two npn13G2 (twice Q3's emitters) sits beside Q3 on the cascode emitter node, with its collectors on vdd and its bypassed base fed from gs. With gs at vcas the pair takes 53 to 65 percent of the signal current to the supply, and a second shunt feedback branch, switched on by an hv pmos on the vdd side (gf low), holds the stage's input resistance where the fixed Lg matches it. Stage 2 is the same cell with gs on vss and gf on vdd, so it stays in the high-gain state.
+The gain step is taken in stage 1. A steering pair of two npn13G2 (twice Q3's emitters) sits beside Q3 on the cascode emitter node, with its collectors on vdd and its bypassed base fed from gs. With gs at vcas the pair takes 55 to 65 percent of the signal current to the supply, and a second shunt feedback branch, switched on by an hv pmos on the vdd side (gf low), holds the stage's input resistance where the fixed Lg matches it. Stage 2 is the same cell with gs on vss and gf on vdd, so it stays in the high-gain state.
 
-The bias mirrors the 20 uA reference, through hv nmos and pmos mirrors, into one reference unit per line: an npn13G2 of one emitter against the twenty emitters that the two stages hang on the line, with its own cascode on vcas. A loop helper closes the beta-helper loop through a twin of the stage base feeds. An identical line driver, whose base is filtered by a 34 ns RC, drives the line, so the filter carries no stage base current. In power-down every mirror node is clamped and a 6.5 MOhm rhigh divider holds vcas at 0.6 of vdd.
+The bias mirrors the 20 uA reference, through hv nmos and pmos mirrors, into one reference unit per line: an npn13G2 of one emitter against the twenty emitters that the two stages hang on the line, with its own cascode. A loop helper closes the beta-helper loop through a twin of the stage base feeds. An identical line driver, whose base is filtered by a 34 ns RC, drives the line, so the filter carries no stage base current.
+
+Each stage's cascode base has a line of its own (vcas for stage 1 and the gain step, vcas2 for stage 2), so that Q1 keeps its collector-base headroom (x - b1) at every corner. Each line is a shunt of two npn13G2 junctions at about the stages' current density under a level shift, fed from the pmos mirror (nine 50 uA units for vcas, four for vcas2). The level shift carries 50 uA from the nmos mirror through an rsil part, which follows Q1's emitter drop as the line-1 reference's emitter string does, and an rppd part that sets the headroom. The line then follows vbe(Q1) + vbe(Q3) + ve1, and x - b1 stays between 0.21 and 0.33 V over the corners in both gain states (dcop bench, extracted). In power-down every mirror node is clamped, the feed and the foot of each shunt are cut, an nmos joins vcas2 to vcas and a 6.5 MOhm rhigh divider holds both at 0.6 of vdd.
 
 The enable block translates en to the vdd domain with a current-limited hv nmos input stage, opens iref with a series switch, and drives pd and pdb. On a rising en its one-shot (an rppd and a 1 pF cap_cmim, reset within 6.2 ns of en falling) gives a quick-charge pulse of 57 to 96 ns over the corners. During the pulse pmos switches in the bias short each filter resistor and the equal resistor in the loop helper's base, so that every line is within 1 mV of its final value when the pulse ends. gstep is translated by a latch with no static current, whose second pull-down takes gstep on its source and en on its gate, and is held in the high-gain state in power-down. It drives gf and, from vcas, gs.
 
@@ -38,50 +40,64 @@ The enable block translates en to the vdd domain with a current-limited hv nmos 
 
 ## Results
 
-Every figure is from the whole `make signoff` run on commit 3bc2830 (2026-12-24), in which signoff/core.toml ended SIGNOFF PASS and signoff/haavi.toml SIGNOFF OPEN with the two low-gain rows of signoff/pending open. Every macro deck simulates the flat extracted top cell (both stages, the bias and the enable as drawn), and the stage, bias and enable benches the extracted block alone. The corner columns are the high-gain state (gstep low), and the last column gives the low-gain state's figure at its worst corner with the project's limit for that state. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the rows at 2.5 V and 85 C run every process there. The datasheet (doc/datasheet.rst) gives every figure with its mark, doc/figures.rst the whole table of that run, and the design review what moved from the extraction of the core alone.
+Every figure is from the whole `make signoff` run on commit 36af5b8 (2026-12-24), in which signoff/core.toml ended SIGNOFF PASS. signoff/haavi.toml ended SIGNOFF FAIL in that run on two items that were then mended without a change to the circuit: the model's line-settling term read 307 ns at ss_hot, and the one-shot fault crashed the line-settling deck at ss_hot (see the notes on the model's settling window and on the settling deck's solver). The model's line settling below is from the model_settle bench of commit 1a5297b at the five corners. Every macro deck simulates the flat extracted top cell (both stages, the bias and the enable as drawn), and the stage, bias and enable benches the extracted block alone. The corner columns are the high-gain state (gstep low), and the last column gives the low-gain state's figure at its worst corner with the project's limit for that state. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the rows at 2.5 V and 85 C run every process there. The datasheet (doc/datasheet.rst) gives every figure with its mark and the design review what moved with the cascode lines.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Low-gain state, worst (limit) |
 |---|---|---|---|---|---|---|---|
-| S21 at 24 GHz (dB) | >= 13 | 20.89 | 22.81 | 18.02 | 19.31 | 24.04 | step 9.27 to 11.90 below the high-gain S21 (8 to 14) |
-| S11, 23 to 25 GHz (dB) | <= -9, project -12 | -24.70 | -24.14 | -14.96 | -23.15 | -20.09 | -13.81 at ss_hot (<= -9) |
-| S22, 23 to 25 GHz (dB) | project, <= -10 | -12.18 | -11.97 | -10.84 | -12.54 | -13.62 | -10.79 at ss_hot (<= -10) |
-| Rollett K, 1 to 60 GHz, least | > 1 | 6.60 | 5.96 | 8.58 | 7.22 | 5.08 | 9.49 at ff_cold (> 1) |
+| S21 at 24 GHz (dB) | >= 13 | 20.96 | 23.04 | 18.22 | 18.98 | 23.98 | step 9.64 to 11.90 below the high-gain S21 (8 to 14) |
+| S11, 23 to 25 GHz (dB) | <= -9, project -12 | -24.98 | -25.93 | -15.39 | -22.58 | -20.14 | -13.83 at ss_hot (<= -9) |
+| S22, 23 to 25 GHz (dB) | project, <= -10 | -12.18 | -11.96 | -10.83 | -12.52 | -13.63 | -10.80 at ss_hot (<= -10) |
+| Rollett K, 1 to 60 GHz, least | > 1 | 6.57 | 5.84 | 8.40 | 7.45 | 5.11 | 9.55 at ff_cold (> 1) |
 | abs(delta), 1 to 60 GHz, greatest | < 1 | 0.937 | 0.930 | 0.930 | 0.945 | 0.946 | 0.945 at ff_cold (< 1) |
-| K of each stage two-port, least | > 1 | 1.427 | 1.393 | 1.535 | 1.463 | 1.330 | 1.330 at ff_cold (> 1) |
-| NF at 24 GHz (dB) | <= 6.0 | 4.05 | 3.54 | 5.30 | 4.47 | 2.88 | 10.67 at ff_hot (<= 8, missed) |
-| Settled transient gain after wake (dB) | >= 13 | 20.75 | 22.58 | 17.72 | 19.21 | 23.94 | 8.53 at ss_hot (none) |
-| Wake-up from a settled off state (ns) | <= 200 | 48.2 | 50.3 | 67.5 | 48.6 | 36.4 | 70.9 at ss_hot (<= 200) |
-| Wake-up after a 20, 70, 150 ns off gap (ns) | <= 200 | | | 51.1, 62.2, 66.5 | | | |
-| Lines within 1 mV after en rising (ns) | <= 200 | 94.4 | 110.9 | 83.0 | 81.1 | 74.2 | |
-| Step time, gstep edge to lines within 1 mV (ns) | project | | | | | | 64.9 at ss_hot (<= 100) |
-| Step with a -40 dBm tone, output within 1 dB (ns) | project | | | | | | 39.3 at ss_hot (<= 100) |
-| Bias loop phase margin, normal and quick-charge (deg) | >= 45 | 56.4 | 56.8 | 59.2 | 56.3 | 54.1 | |
-| Greatest npn13G2 Vce, 2.5 V, 85 C (V) | <= 1.5 | 1.408 | 1.361 | 1.361 | 1.437 | 1.437 | 1.437 (<= 1.5) |
+| K of each stage two-port, least | > 1 | 1.424 | 1.383 | 1.521 | 1.477 | 1.332 | 1.332 at ff_cold (> 1) |
+| NF at 24 GHz (dB) | <= 6.0 | 4.04 | 3.51 | 5.24 | 4.50 | 2.88 | 10.80 at ff_hot (<= 8, missed) |
+| Settled transient gain after wake (dB) | >= 13 | 20.83 | 22.83 | 17.94 | 18.89 | 23.89 | |
+| Wake-up from a settled off state (ns) | <= 200 | 53.6 | 57.5 | 72.1 | 52.6 | 42.6 | 73.1 at ss_hot (<= 200) |
+| Wake-up after a 20, 70, 150 ns off gap (ns) | <= 200 | | | 55.0, 66.6, 70.9 | | | |
+| Lines within 1 mV after en rising (ns) | <= 200 | 95.7 | 111.4 | 112.8 | 85.5 | 73.7 | |
+| Step time, gstep edge to lines within 1 mV (ns) | project, <= 100 | 29.9 | 31.5 | 35.1 | 29.1 | 24.1 | 35.1 at ss_hot |
+| Step with a -40 dBm tone, output within 1 dB (ns) | project, <= 100 | | | 23.3 | | | |
+| Bias loop phase margin, normal and quick-charge (deg) | >= 45 | 56.7 | 57.1 | 59.5 | 56.6 | 54.4 | |
+| Greatest npn13G2 Vce, 2.5 V, 85 C (V) | <= 1.5 | 1.407 | 1.361 | 1.361 | 1.436 | 1.436 | 1.436 (<= 1.5) |
 | Least reference cascode Vce (V) | >= 0.3 | 0.70 | 1.07 | 0.80 | 0.33 | 0.68 | |
+| Q1 headroom x - b1, both stages, both states, least (V) | project, >= 0.2 | 0.242 | 0.243 | 0.242 | 0.217 | 0.233 | |
+| Greatest collector-base voltage of Q3 and the steering pair, 2.5 V, 85 C (V) | project, <= 0.58 | 0.512 | 0.455 | 0.455 | 0.570 | 0.570 | |
 | Enable rising to clamps released (ns) | <= 2 | 1.09 | 1.25 | 1.58 | 0.99 | 0.76 | gstep edge to gf and gs: 7.78 at ss_hot (<= 20) |
-| Power-down supply current (uA) | <= 2 at ff_hot | | | | 0.973 | | 0.973 with gstep high (<= 2) |
-| Active supply current (mA) | <= 12 at tt | 10.01 | | | | | 10.02 (<= 12) |
-| Core S21 alone, ideal reference (dB) | >= 13 | 20.94 | 22.86 | 18.10 | 19.35 | 24.08 | |
-| Model S21 at 24 GHz, against the extracted macro (dB) | <= 0.5 | 0.008 | 0.009 | 0.010 | 0.007 | 0.005 | 0.008 at ss_cold and ff_cold (<= 0.5) |
-| Model NF at 24 GHz (dB) | project, <= 6.0 | 4.048 | 3.536 | 5.294 | 4.471 | 2.878 | |
-| Model line settling (ns) | project, <= 200 | 94.9 | 112.0 | 108.9 | 81.6 | 75.0 | |
-| Model input P1dB at 24 GHz (dBm) | stretch, >= -20 | -18.13 | -22.18 | -19.98 | -11.87 | -17.34 | -17.23 at ss_cold (>= -15, missed) |
+| Power-down supply current (uA) | <= 2 at ff_hot | | | | 0.962 | | 0.962 with gstep high (<= 2) |
+| Active supply current (mA) | <= 12 at tt | 10.49 | | | | | 10.51 (<= 12) |
+| Core S21 alone, ideal reference (dB) | >= 13 | 21.01 | 23.09 | 18.31 | 19.03 | 24.02 | |
+| Model S21 at 24 GHz, against the extracted macro (dB) | <= 0.5 | 0.009 | 0.011 | 0.010 | 0.008 | 0.008 | 0.008 at ss_cold (<= 0.5) |
+| Model NF at 24 GHz (dB) | project, <= 6.0 | 4.038 | 3.505 | 5.242 | 4.503 | 2.881 | |
+| Model line settling (ns) | project, <= 200 | 96.3 | 112.2 | 112.6 | 85.7 | 74.4 | |
+| Model input P1dB at 24 GHz (dBm) | stretch, >= -20 | -20.03 | -23.90 | -21.94 | -14.11 | -18.75 | -16.80 at ss_cold (>= -15, missed) |
+| Measured input P1dB at 24 GHz (dBm) | project, >= -20 at ss_cold | | -23.88 | | | | -16.75 at ss_cold (>= -15, missed) |
 
-Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes, the tone step and the wake with gstep high run at ss_hot alone, the slowest corner. The rows marked project, the gap, line-settling, reference-cascode and enable rows and every low-gain row are rows of the project's own configurations, and the enable rows are taken on the extracted enable in signoff/core.toml. Over ten mismatch samples at tt, S21 spans 19.98 to 22.51 dB, the active current 9.55 to 11.16 mA, the line settling 92.5 to 95.4 ns and the S21 step 10.52 to 11.96 dB. The stretch noise figure of 5 dB at tt is met (4.05 dB). The stretch compression row is met by the model at every corner but ss_cold (-22.18 dBm), and `make compression` measures the macro (doc/records/compression.csv, recorded on the extracted core before the whole macro was drawn and not run again on it).
+Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes, the tone step and the wake with gstep high run at ss_hot alone, the slowest corner, and the measured compression rows at ss_cold alone, the corner that sets both states' compression. The rows marked project, the gap, line-settling, reference-cascode and enable rows and every low-gain row are rows of the project's own configurations, and the enable rows are taken on the extracted enable in signoff/core.toml. Over ten mismatch samples at tt, S21 spans 19.84 to 22.27 dB, the active current 9.67 to 11.49 mA, the line settling 94.9 to 97.4 ns and the S21 step 10.09 to 12.32 dB. The stretch noise figure of 5 dB at tt is met (4.04 dB).
 
-Two low-gain rows are missed and stand in signoff/pending with their best figures: the noise figure, 8.0 to 10.7 dB against 8 dB, and the input P1dB of the model, -17.23 dBm at ss_cold and -16.14 dBm at ss_hot against -15 dBm. The notes on the low-gain noise and the low-gain compression record the attempts. Every planted fault is caught, the model's base-feed fault now too (see the note on the base-feed fault in the model).
+The compression of both states at the three corners that set it, measured on the extracted macro (`make compression`, commit 36af5b8, doc/records/compression.csv) with the model beside it:
+
+| State | Figure | tt | ss_cold | ss_hot |
+|---|---|---|---|---|
+| high gain | input P1dB, measured (dBm) | -19.95 | -23.98 | -21.87 |
+| high gain | input P1dB, model (dBm) | -20.03 | -23.90 | -21.94 |
+| low gain | input P1dB, measured (dBm) | -12.93 | -16.77 | -15.91 |
+| low gain | input P1dB, model (dBm) | -13.36 | -16.80 | -15.47 |
+
+The model takes each stage's cubic in place in the two-stage chain in both states and agrees with the measured record within 0.08 dB in the high-gain state and 0.44 dB in the low-gain state. The stretch compression row is met at tt and at the fast corners and missed at ss_cold and ss_hot.
+
+Four rows are missed and stand in signoff/pending with their best figures: the low-gain noise figure (8.0 to 10.8 dB against 8 dB), the low-gain input P1dB of the model (-16.80 dBm at ss_cold and -15.47 dBm at ss_hot against -15 dBm), and the measured input P1dB at ss_cold in both states (-23.88 dBm against -20 dBm and -16.75 dBm against -15 dBm). The cascode lines that follow Vbe lifted Q1's headroom from -0.07 V to 0.24 V at ss_cold, but the compression there is set by stage 2's input swing on its Q1 and Q2 junctions and did not move (see the note on cascode headroom and compression, and the note on the low-gain compression for the earlier attempts). Every planted fault is caught.
 
 ## Layout
 
 ![macro layout](doc/top.png)
 
-The macro is drawn by klayout.db scripts from the kit's SG13_dev PCells, one script a block, every wire written out (`make gds`, picture by `make png`). The top cell (`layout/top.py`, cells/top.sp) is 192.5 by 329.8 um (top.area_um2 63,483 um2). It holds the core, with both stages side by side at the top and the bias below them, and the enable block (86.2 by 28.0 um, `layout/enable.py`) under the bias, far from the RF path. The enable's irefi, pd, pdb and qc rise straight into the bias, and its gs, gf and vcas climb the left side of the core on Metal3 and reach the stages' channel tracks on Metal5. Both stages are one cell (72.0 by 95.6 um) placed twice in one orientation. In each stage a ptap1 stands in each gap between the npn13G2 columns (every emitter within 7.2 um of a tap). The bias block's channel tracks and risers are written out in tables in `layout/bias.py`.
+The macro is drawn by klayout.db scripts from the kit's SG13_dev PCells, one script a block, every wire written out (`make gds`, picture by `make png`). The top cell (`layout/top.py`, cells/top.sp) is 192.5 by 335.9 um (top.area_um2 64,659 um2). It holds the core, with both stages side by side at the top and the bias below them, and the enable block (86.2 by 28.0 um, `layout/enable.py`) under the bias, far from the RF path. The enable's irefi, pd, pdb and qc rise straight into the bias, and its gs, gf and vcas climb the left side of the core on Metal3 and reach the stages' channel tracks on Metal5. Both stages are one cell (72.0 by 95.6 um) placed twice in one orientation. In each stage a ptap1 stands in each gap between the npn13G2 columns (every emitter within 7.2 um of a tap). The bias block (141.2 by 165.5 um) holds both cascode lines, and its channel tracks and risers are written out in tables in `layout/bias.py`. The core's channel carries vcas to stage 1 and vcas2 to stage 2.
 
 signoff/core.toml lists the stage, bias, enable, core and top cells with the top's GDS. Each is clean in DRC and matched in LVS, and its LEF check passes on the top cell (build/lef/top.lef, written by `make lef`). The configuration also holds the core's S21 row and the enable's own rows on its extracted netlist, and ended SIGNOFF PASS in the run that the results cite. The kit's antenna deck (`make antenna`) finds no violation on the top cell. The kit's density deck (`make density`) is run for a report only, because a hard macro's density is set by the chip's fill:
 
 | Layer | Activ | GatPoly | Metal1 | Metal2 | Metal3 | Metal4 | Metal5 | TopMetal1 | TopMetal2 |
 |---|---|---|---|---|---|---|---|---|---|
-| Density over the cell's box (%) | 2.48 | 0.72 | 1.85 | 2.57 | 4.79 | 4.85 | 18.92 | 14.60 | 1.54 |
+| Density over the cell's box (%) | 2.89 | 0.97 | 1.95 | 2.67 | 5.08 | 5.01 | 18.57 | 14.33 | 1.52 |
 
 Every global minimum of the deck is missed (AFil.g, GFil.g, M1.j to M5.j, TM1.c, TM2.c), and its maxima and slit rules are met. The deck's 800 um window rules cannot be judged on a cell this small.
 
@@ -93,12 +109,12 @@ The LEF abstract (build/lef/top.lef, macro top, class BLOCK) gives each pin on i
 
 | Pin | Place | Metal | Connects to |
 |---|---|---|---|
-| in | left edge, y 264.2 to 268.2 um | TopMetal1 | the input coil Lg from rfin |
-| out | right edge, y 257.2 to 275.2 um | TopMetal2 | the 50 ohm output |
+| in | left edge, y 270.3 to 274.3 um | TopMetal1 | the input coil Lg from rfin |
+| out | right edge, y 263.3 to 281.3 um | TopMetal2 | the 50 ohm output |
 | ld1, ld2 | top edge, x 84.5 to 90.5 um and 162.6 to 168.6 um | TopMetal2 | the load coils Ld1 and Ld2 from vdd |
 | rtnc1, rtnc2 | top edge, 42.4 um wide | Metal5 | ground, through the shortest strap the chip allows |
-| rtn1, rtn2 | pads of 7.1 by 8 um at x 34.7 and 116.7 um, y 234.2 um | TopMetal2 | ground, from the chip's TopMetal2 ground plane above them |
-| en, gstep, iref | bottom edge, x 44.2, 48.2 and 72.2 um | Metal3 | 1.2 V CMOS logic, and the 20 uA reference |
+| rtn1, rtn2 | pads of 7.1 by 8 um at x 34.7 and 116.7 um, y 240.3 um | TopMetal2 | ground, from the chip's TopMetal2 ground plane above them |
+| en, gstep, iref | bottom edge, x 37.8, 41.8 and 65.8 um | Metal3 | 1.2 V CMOS logic, and the 20 uA reference |
 | vss, vdd | bottom edge, x 5.8 to 9.8 um and 165.8 to 169.8 um | Metal5 | the supply, 4 um straps |
 
 The emitter returns rtn1 and rtn2 are the only pins that do not reach the edge. Each stage's emitter strap ends above the routing channel, and a strap to the nearest edge would add 20 pH or more in Q2's emitter, which takes the stage K below 1 (see the note on the emitter return pins). The chip's ground plane must therefore meet them from above.
@@ -107,7 +123,7 @@ The coil values of the specification's runs count from the core's nodes, so the 
 
 The reference must come from a source that stops at vdd (a pmos mirror, for example), because the series switch opens iref in power-down. The testbenches model it as a 20 uA source whose current falls to zero within about 0.2 V of vdd.
 
-gstep may change while the macro is active or in power-down. In power-down the macro stays in the high-gain state whatever gstep is, and on wake it comes up in the state that gstep selects. The step settles within 65 ns of a gstep edge (64.9 ns at ss_hot, gstep rising).
+gstep may change while the macro is active or in power-down. In power-down the macro stays in the high-gain state whatever gstep is, and on wake it comes up in the state that gstep selects. The step settles within 36 ns of a gstep edge (35.1 ns at ss_hot).
 
 ## Sign-off
 
@@ -134,7 +150,7 @@ The sweep targets below run outside CI. The temperature, compression and touchst
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml | build/crossings/ |
 | `make temperature` | S-parameters and noise from 22 to 26 GHz at tt and 2.4 V, -40 to 85 C in 5 C steps | doc/records/temperature.csv and .png |
-| `make compression` | a 24 GHz tone at tt and ss_hot, from -40 to -10 dBm in the high-gain state and to -4 dBm in the low-gain state, then both model benches at tt | doc/records/compression.csv and .png |
+| `make compression` | a 24 GHz tone at tt, ss_cold and ss_hot, from -40 to -10 dBm in the high-gain state and to -4 dBm in the low-gain state, then both model benches at the same corners | doc/records/compression.csv and .png |
 | `make touchstone` | the sparam bench, 1 to 60 GHz, at the five corners | build/touchstone/haavi_CORNER.s2p (port 1 rfin, port 2 rfout) |
 
 ## Layout of the repository
