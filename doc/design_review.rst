@@ -667,6 +667,8 @@ What moved from the drawn macro with the fixed cascode drop (commit 3bc2830) to 
      - -16.80 / -15.47
      - at least -15 (project)
 
+The clean-clone ``.ci/run`` of commit 1f8f1fe ended with exit 0 in 1565 s wall and 139.6 CPU-minutes, against 86.2 to 97.5 CPU-minutes for the clean-clone runs of the drawn macro before this change and 110 allowed. The change adds the two measured compression benches at ss_cold (about 3.2 CPU-minutes in a run outside CI), a two-stage compression deck for the model in place of a one-stage deck, a 350 ns model settling deck in place of 200 ns (about 8.2 CPU-minutes at five corners against about 5), the line-settling deck without KLU and the dcop rerun of the level-shift fault. These were not timed one by one in CI, the overrun is not yet cut, and it stands in signoff/pending.
+
 The step time fell because vcas now comes from a shunt of a few hundred ohms in place of the 2.1 kohm feed, so gs no longer pulls it down while it charges the steering bypass. The high-gain model's P1dB fell by 1.7 to 1.9 dB because it now sees stage 1 ahead of stage 2, not because the macro compresses earlier: the measured P1dB at tt is -19.95 dBm against -20.00 dBm on the extracted core before the whole macro was drawn.
 
 Planted faults

@@ -129,7 +129,7 @@ gstep may change while the macro is active or in power-down. In power-down the m
 
 The project needs `signoff`, the sign-off command installed on the design machines. `signoff run signoff/haavi.toml` runs every bench at every corner and the mismatch samples, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-A clean-clone `.ci/run` of commit c09871c with an empty HOME on 8 cores ended with exit 0 (151 tests passed, signoff/core.toml SIGNOFF PASS, signoff/haavi.toml SIGNOFF OPEN, no antenna violation), in 995 s wall and 86.2 CPU-minutes (user plus sys), against the 110 CPU-minutes that keep a 2-core machine inside CI's 120-minute limit. Its values.csv files equal those of the `make signoff` run on 3bc2830 that the results cite. The CPU time of a whole run moves by 20 percent or more between runs on these machines (see the design review).
+A clean-clone `.ci/run` of commit 1f8f1fe with an empty HOME on 8 cores ended with exit 0 (151 tests passed, signoff/core.toml SIGNOFF PASS, signoff/haavi.toml SIGNOFF OPEN with the four rows of signoff/pending, 6 of 6 faults caught, no antenna violation) in 1565 s wall and 139.6 CPU-minutes (user plus sys). That is over the 110 CPU-minutes that keep a 2-core machine inside CI's 120-minute limit, and the overrun stands in signoff/pending. Its values.csv files equal those of the `make signoff` run on 36af5b8 that the results cite, except the model's line settling, which the results give from this run's bench. The CPU time of a whole run moves by 20 percent or more between runs on these machines (see the design review).
 
 ## Set-up and tests
 
