@@ -111,14 +111,16 @@ for state, table in (("high", on), ("low", low)):
     cascode = table[named("xs1", "xq3")]["ic"]
     print(f"stage1_steered_{state} = {steered / (steered + cascode):.4f}")
 
+def junction(plot, device, upper, lower):
+    """Voltage of one terminal of a device over another, by their letters c, b and e."""
+    node = lambda name: 0.0 if name == "0" else level(plot, name)
+    pins = dict(zip("cbe", terminals[device]))
+    return node(pins[upper]) - node(pins[lower])
+
+
 # steering pair reverse-biased wherever it is off, base below emitter
 def reverse_vbe(plot, stage):
-    node = lambda name: 0.0 if name == "0" else level(plot, name)
-    drops = []
-    for device in steering_pair(stage):
-        _, base, emitter = terminals[device]
-        drops.append(node(emitter) - node(base))
-    return max(drops)
+    return max(junction(plot, device, "e", "b") for device in steering_pair(stage))
 
 
 for stage in (1, 2):
@@ -129,12 +131,6 @@ off_states = [reverse_vbe(plot_on, 1), reverse_vbe(plot_on, 2), reverse_vbe(plot
 print(f"steer_vbe_reverse_v = {worst(off_states, 'max'):.4f}")
 
 # cascode headroom: q1's collector-base voltage (x - b1) and q3's (ld - b3), both stages, active states
-def junction(plot, device, upper, lower):
-    node = lambda name: 0.0 if name == "0" else level(plot, name)
-    pins = dict(zip("cbe", terminals[device]))
-    return node(pins[upper]) - node(pins[lower])
-
-
 headroom, cascode_vcb = [], []
 for state, plot in (("high", plot_on), ("low", plot_low)):
     for stage in (1, 2):

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from haavi.compression import input_compression_point
-from post_compression import POWERS, POWERS_LOW, gains, ld2_peaks
+from post_compression import POWERS, POWERS_LOW, sweep
 
 WRITER = "make compression"
 MODEL_COMMAND = ("signoff sim signoff/haavi.toml model model_low --corner tt,ss_cold,ss_hot --samples 0 "
@@ -54,9 +54,9 @@ def measure(out: Path, state: State, corners: list[str]) -> dict[str, tuple[list
     for corner in corners:
         folder = out / "spec" / state.bench / corner
         try:
-            measured = gains(folder, state.powers)
+            measured, peaks = sweep(folder, state.powers)
             p1db = input_compression_point(state.powers, measured)
-            peak = float(np.interp(p1db, state.powers, ld2_peaks(folder, state.powers)))
+            peak = float(np.interp(p1db, state.powers, peaks))
             result[corner] = measured, p1db, peak
         except (OSError, ValueError, KeyError) as error:
             raise SystemExit(f"{state.bench} at {corner} failed, {folder}: "
