@@ -22,8 +22,11 @@ rl rfout 0 50
 
 .control
 set num_threads=1
-* 20 ps as in the settle deck, because the hbt self-heating stalls larger steps
-tran 10p 305n 0 20p
+* gear with a 100 ps largest step, because the trapezoidal rule stalls on the hbt self-heating
+* at larger steps than 20 ps; against the trapezoidal rule at 20 ps in the CI run of 1f8f1fe,
+* the least, typical and greatest step times moved by 0.03 ns at most, in a fifth of the time
+option method=gear
+tran 10p 305n 0 100p
 write step.raw
 .endc
 .end

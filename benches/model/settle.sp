@@ -28,8 +28,9 @@ xretc2 rtnc2 0 ret l={lretc} r={rretc}
 
 .control
 set num_threads=1
-* 20 ps largest step, as in the line-settling bench of the macro
-tran 10p 350n 0 20p
+* gear and a 50 ps largest step, as in the line-settling bench of the macro
+option method=gear
+tran 10p 350n 0 50p
 write settle.raw
 .endc
 .end
