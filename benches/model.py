@@ -25,7 +25,7 @@ F0 = 24e9
 # source impedances of benches/model/noise.sp, in its order
 SOURCE_IMPEDANCES = np.array([50, 25, 100, 50 + 50j, 50 - 50j, 25 + 40j])
 COMPRESSION_POWERS = (-40, -32, -29, -27, -25, -23, -21, -19)
-COMPRESSION_WINDOW = (3e-9, 6e-9)
+COMPRESSION_WINDOW = (3e-9, 4.5e-9)
 # each cubic is fitted on the points within 1.5 db of the stage's own small-signal gain. stage 2
 # compresses more slowly than a cubic near its 1 db point, and a fit within 1 db read the chain's
 # point 0.3 to 0.6 db early at tt, ss_cold and ss_hot against the deck's own tone gain

@@ -22,12 +22,13 @@ rl rfout 0 50
 
 .control
 set num_threads=1
-* Gear integration with a 50 ps largest step. The trapezoidal rule stalls on the hbt
+* Gear integration with a 100 ps largest step. The trapezoidal rule stalls on the hbt
 * self-heating a few ns after the en edge once the step passes 20 ps (at ff_hot with 100 ps);
-* gear does not, at any corner, over mismatch or with the one-shot fault. At tt, gear at 50 ps
-* reads 95.55 ns against 95.73 ns with the trapezoidal rule at 20 ps, in a third of the time.
+* gear does not, at any corner, over mismatch or with the one-shot fault. At tt, gear reads
+* 94.59 ns at 100 ps, 95.55 ns at 50 ps and 95.70 ns at 20 ps, against 95.73 ns with the
+* trapezoidal rule at 20 ps; 100 ps takes a fifth of the time of the trapezoidal rule.
 option method=gear
-tran 10p 350n 0 50p
+tran 10p 350n 0 100p
 write settle.raw
 .endc
 .end

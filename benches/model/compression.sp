@@ -3,6 +3,9 @@ Haavi model, gain compression at 24 GHz of both stages in the chain of the core,
 .include cells/match.sp
 .include cells/returns.sp
 
+* KLU, about 30 percent faster here than the default solver, with the same figures
+.option klu
+
 vsup vdd 0 {vdd}
 ven enp 0 {vlogic}
 ren enp en 1k
@@ -33,11 +36,13 @@ xretc2 rtnc2 0 ret l={lretc} r={rretc}
 
 .control
 set num_threads=1
-* each power from a settled start, read from 3 to 6 ns as in the compression deck of the macro
+* each power from a settled start, read from 3 ns as in the compression deck of the macro, but
+* for 1.5 ns in place of 3: the input P1dB moved by 0.04 dB at most at tt, ss_cold and ss_hot
+* and 0.14 dB at most at ff_hot and ff_cold, in either state
 foreach dbm -40 -32 -29 -27 -25 -23 -21 -19
   alterparam pin_dbm = $dbm
   reset
-  tran 1p 6n 0 2p
+  tran 1p 4.5n 0 2p
   write compression{$dbm}.raw
 end
 .endc
