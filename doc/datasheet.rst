@@ -18,7 +18,7 @@ Every figure below is marked with what produced it:
    * - model
      - The Python model (``haavi.model``), built at the same corner from block simulations of the extracted stage, bias and enable.
 
-Unless another run is named, figures come from the whole ``make signoff`` run of both configurations on commit 36af5b8 (2026-12-24, signoff/core.toml SIGNOFF PASS). signoff/haavi.toml ended SIGNOFF FAIL in that run on the model's line-settling term at ss_hot and on the one-shot fault, both mended in the testbenches of commit 1a5297b with no change to the circuit, and the model's line settling is given from the model_settle bench of that commit. The full table of the clean-clone CI run is at the end of this document. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C). Min and max are over these five corners. Mismatch spreads are over ten fixed-seed samples at tt.
+Unless another run is named, figures come from the whole ``make signoff`` run of both configurations on commit 36af5b8 (2026-12-24, signoff/core.toml SIGNOFF PASS). signoff/haavi.toml ended SIGNOFF FAIL in that run on the model's line-settling term at ss_hot and on the one-shot fault, both mended in the testbenches of commit 1a5297b with no change to the circuit, and the model's line settling is given from the model_settle bench of that commit. The line settling, the step time and the model's line settling and input P1dB are given from the clean-clone CI run of commit 913aded, whose decks for them changed solver or step (see the note on CI's CPU budget). The full table of the clean-clone CI run is at the end of this document. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C). Min and max are over these five corners. Mismatch spreads are over ten fixed-seed samples at tt.
 
 Ports
 -----
@@ -282,9 +282,9 @@ Performance
    * - Input P1dB at 24 GHz (dBm)
      - high
      - at least -20 (stretch)
-     - -23.90
+     - -23.89
      - -20.03
-     - -14.11
+     - -14.19
      -
      - model
    * - Input P1dB at 24 GHz (dBm)
@@ -298,9 +298,9 @@ Performance
    * - Input P1dB at 24 GHz (dBm)
      - low
      - at least -15
-     - -16.80
-     - -13.36
-     - -8.10
+     - -16.81
+     - -13.40
+     - -8.22
      -
      - model, missed
    * - Input P1dB at 24 GHz (dBm)
@@ -370,10 +370,10 @@ Performance
    * - Bias lines within 1 mV after en (ns)
      - high
      - at most 200
-     - 73.7
-     - 95.7
-     - 112.8
-     - 94.9 to 97.4
+     - 72.8
+     - 94.6
+     - 112.0
+     - 93.8 to 96.5
      - extracted
    * - Step time, lines within 1 mV after gstep (ns)
      - both
@@ -410,12 +410,12 @@ Performance
 
 The band edges are those of the model, which agree with the extracted macro's within a few MHz at every corner (the model benches print both). The Vce limit and the reference cascode rows run at 2.5 V and 85 C at every process, which is why their min is taken there. In the low-gain state the largest Vce is still that of the bias's line 2 driver, so the two rows read the same.
 
-The stretch rows are a noise figure of at most 5 dB at tt, met on the extracted macro (4.04 dB), and an input P1dB of at least -20 dBm from the model, met at tt (-20.03 dBm) and the fast corners and missed at ss_cold (-23.90 dBm) and ss_hot (-21.94 dBm). Four rows are missed and listed in signoff/pending: the low-gain noise figure, because the steered current's partition noise and stage 2 behind a stage 1 of about 0 dB add 4 to 6 dB, the low-gain input P1dB of the model, and the measured input P1dB at ss_cold in both states. Stage 2's input swing on its Q1 and Q2 base-emitter junctions sets the compression at the slow corners, so more headroom on Q1 did not move it.
+The stretch rows are a noise figure of at most 5 dB at tt, met on the extracted macro (4.04 dB), and an input P1dB of at least -20 dBm from the model, met at tt (-20.03 dBm) and the fast corners and missed at ss_cold (-23.89 dBm) and ss_hot (-21.92 dBm). Four rows are missed and listed in signoff/pending: the low-gain noise figure, because the steered current's partition noise and stage 2 behind a stage 1 of about 0 dB add 4 to 6 dB, the low-gain input P1dB of the model, and the measured input P1dB at ss_cold in both states. Stage 2's input swing on its Q1 and Q2 base-emitter junctions sets the compression at the slow corners, so more headroom on Q1 did not move it.
 
 Gain step
 ---------
 
-gstep is translated by a latch that draws no static current: the enable's supply current changes by at most 1.6 nA with gstep while active and by at most 0.14 nA in power-down (enable bench, extracted). From a gstep edge, gf and gs cross their midpoints within 3.3 to 7.8 ns over the corners (enable bench, extracted). The step time is taken from the gstep edge until stage 1's b1 and b2, vb1, vb2 and vcas all stay within 1 mV of their new values, on a tone-free deck at a 20 ps step. It is 35.1 ns at ss_hot and 24.1 ns at ff_cold with gstep rising, and at most 16.5 ns with gstep falling (extracted). Rising is the slower edge, because gs charges the 0.6 pF steering bypass from vcas, and stage 1's b1 is the last node to settle. With a -40 dBm tone at ss_hot the output is within 1 dB of its new amplitude 23.3 ns after gstep rises and 3.9 ns after it falls (extracted), and the gain steps from 17.95 to 8.36 dB.
+gstep is translated by a latch that draws no static current: the enable's supply current changes by at most 1.6 nA with gstep while active and by at most 0.14 nA in power-down (enable bench, extracted). From a gstep edge, gf and gs cross their midpoints within 3.3 to 7.8 ns over the corners (enable bench, extracted). The step time is taken from the gstep edge until stage 1's b1 and b2, vb1, vb2 and vcas all stay within 1 mV of their new values, on a tone-free deck (gear integration at a 100 ps largest step). It is 35.1 ns at ss_hot and 24.1 ns at ff_cold with gstep rising, and at most 16.5 ns with gstep falling (extracted). Rising is the slower edge, because gs charges the 0.6 pF steering bypass from vcas, and stage 1's b1 is the last node to settle. With a -40 dBm tone at ss_hot the output is within 1 dB of its new amplitude 23.3 ns after gstep rises and 3.9 ns after it falls (extracted), and the gain steps from 17.95 to 8.36 dB.
 
 S-parameters and stability
 --------------------------
@@ -444,14 +444,14 @@ On a rising en the clamps are released within 1.58 ns (enable bench, extracted),
 
 .. image:: plots/wake.png
 
-The plot (``make plots``, extracted macro) shows the output envelope against its settled value at tt and at ss_hot. The model's first-order wake term, the pulse plus the decay of each line's error to 1 mV with its own fitted time constant, gives 96.3 ns at tt against 95.7 ns from the line-settling bench, and 112.6 against 112.8 ns at ss_hot (model_settle bench of commit 1a5297b).
+The plot (``make plots``, extracted macro) shows the output envelope against its settled value at tt and at ss_hot. The model's first-order wake term, the pulse plus the decay of each line's error to 1 mV with its own fitted time constant, gives 95.9 ns at tt against 94.6 ns from the line-settling bench, and 112.4 against 112.0 ns at ss_hot (clean-clone CI run of commit 913aded).
 
 Compression
 -----------
 
 .. image:: records/compression.png
 
-``make compression`` swept a 24 GHz tone into the extracted macro on commit 36af5b8, from a settled active start and read from 3 to 6 ns, at tt, ss_cold and ss_hot, from -40 to -10 dBm in the high-gain state and to -4 dBm in the low-gain state (doc/records/compression.csv), and ran both model benches at the same corners.
+``make compression`` swept a 24 GHz tone into the extracted macro on commit 913aded, from a settled active start and read from 3 to 6 ns (the model's own decks read from 3 to 4.5 ns), at tt, ss_cold and ss_hot, from -40 to -10 dBm in the high-gain state and to -4 dBm in the low-gain state (doc/records/compression.csv), and ran both model benches at the same corners.
 
 .. list-table::
    :header-rows: 1
@@ -470,8 +470,8 @@ Compression
    * - high
      - input P1dB, model (dBm)
      - -20.03
-     - -23.90
-     - -21.94
+     - -23.89
+     - -21.92
    * - high
      - ld2 peak at the measured P1dB (V)
      - 0.330
@@ -484,11 +484,11 @@ Compression
      - -15.91
    * - low
      - input P1dB, model (dBm)
-     - -13.36
-     - -16.80
-     - -15.47
+     - -13.40
+     - -16.81
+     - -15.49
 
-The model takes each stage's cubic in place in the chain in both states and reads within 0.08 dB of the record in the high-gain state and within 0.44 dB in the low-gain state. Signoff also measures both states at ss_cold from four tone powers about the 1 dB point (benches compression_cold and compression_cold_low): -23.88 and -16.75 dBm, against the project's -20 and -15 dBm. Stage 2 sets the compression in both states. At the slow corners its input swing at the 1 dB point (134 mV peak at ss_cold) drives its Q1 and Q2 base-emitter junctions into their exponential, and at -40 C stage 1 has 2 dB more gain, so the headroom of Q1 does not set it.
+The model takes each stage's cubic in place in the chain in both states and reads within 0.09 dB of the record in the high-gain state and within 0.47 dB in the low-gain state. Signoff also measures both states at ss_cold from four tone powers about the 1 dB point (benches compression_cold and compression_cold_low): -23.88 and -16.75 dBm, against the project's -20 and -15 dBm. Stage 2 sets the compression in both states. At the slow corners its input swing at the 1 dB point (134 mV peak at ss_cold) drives its Q1 and Q2 base-emitter junctions into their exponential, and at -40 C stage 1 has 2 dB more gain, so the headroom of Q1 does not set it.
 
 Temperature
 -----------

@@ -464,7 +464,7 @@ In the high-gain state every row of the specification holds with the steering pa
      - row ip1db_low (-16.80 dBm at ss_cold on commit 36af5b8, listed in signoff/pending); ``make compression`` (doc/records/compression.csv)
    * - G5
      - CI over its CPU budget with the model in both states rerun by the base-feed fault.
-     - The low-gain model is a bench of its own (model_low), and the model's noise and wake terms are another (model_noise, split into model_noise and model_settle once the macro was drawn), so the faults rerun neither compression term. The step time comes from a tone-free deck at a 20 ps step at every corner, and one tone deck at ss_hot. The line-settling deck stops at 350 ns (600 ns before; 93.23 against 93.15 ns at tt, 111.92 against 111.95 ns at ss_cold), the supply deck's wake at 230 ns, and the tone decks take a 5 ps largest step (against 4 ps at tt and ss_hot: wake 48.09 against 48.03 ns and 67.23 against 67.10 ns, gain 20.831 against 20.873 dB and 17.867 against 17.961 dB, in 74 percent of the time).
+     - The low-gain model is a bench of its own (model_low), and the model's noise and wake terms are another (model_noise, split into model_noise and model_settle once the macro was drawn), so the faults rerun neither compression term. The step time comes from a tone-free deck at every corner (at a 20 ps step, and since commit 37cdff7 with gear at 100 ps, which moved it by 0.03 ns at most), and one tone deck at ss_hot. The line-settling deck stops at 350 ns (600 ns before; 93.23 against 93.15 ns at tt, 111.92 against 111.95 ns at ss_cold), the supply deck's wake at 230 ns, and the tone decks take a 5 ps largest step (against 4 ps at tt and ss_hot: wake 48.09 against 48.03 ns and 67.23 against 67.10 ns, gain 20.831 against 20.873 dB and 17.867 against 17.961 dB, in 74 percent of the time).
      - the clean-clone ``.ci/run``, whose CPU time the README gives
 
 The whole macro drawn
@@ -667,7 +667,7 @@ What moved from the drawn macro with the fixed cascode drop (commit 3bc2830) to 
      - -16.80 / -15.47
      - at least -15 (project)
 
-The clean-clone ``.ci/run`` of commit 1f8f1fe ended with exit 0 in 1565 s wall and 139.6 CPU-minutes, against 86.2 to 97.5 CPU-minutes for the clean-clone runs of the drawn macro before this change and 110 allowed. The change adds the two measured compression benches at ss_cold (about 3.2 CPU-minutes in a run outside CI), a two-stage compression deck for the model in place of a one-stage deck, a 350 ns model settling deck in place of 200 ns (about 8.2 CPU-minutes at five corners against about 5), the line-settling deck without KLU and the dcop rerun of the level-shift fault. These were not timed one by one in CI, the overrun is not yet cut, and it stands in signoff/pending.
+The clean-clone ``.ci/run`` of commit 1f8f1fe ended with exit 0 in 1565 s wall and 139.6 CPU-minutes, against 86.2 to 97.5 CPU-minutes for the clean-clone runs of the drawn macro before this change and 110 allowed. The change adds the two measured compression benches at ss_cold (about 3.2 CPU-minutes in a run outside CI), a two-stage compression deck for the model in place of a one-stage deck, a 350 ns model settling deck in place of 200 ns (about 8.2 CPU-minutes at five corners against about 5), the line-settling deck without KLU and the dcop rerun of the level-shift fault. Timed bench by bench afterwards (see the note on CI's CPU budget), the costliest items were the tone-free decks, held to a 20 ps step with the trapezoidal rule, and the model's compression decks. The tone-free decks now integrate with gear at 50 or 100 ps (commit 37cdff7: 114.3 CPU-minutes, 1195 s wall), and the model's compression and settling decks solve with KLU and read each tone level over 1.5 ns in place of 3 (commit 913aded). The clean-clone ``.ci/run`` of 913aded ended with exit 0 in 1101 s wall and 93.6 CPU-minutes (92 min 45 s user, 53 s sys). Against the CI run of 1f8f1fe the line settling moved from 73.65 to 112.76 ns to 72.75 to 111.98 ns over the corners, the step time by 0.03 ns at most, the model's line settling from 74.4 to 112.6 ns to 74.1 to 112.42 ns, and the model's input P1dB by 0.04 dB at most at tt, ss_cold and ss_hot and by 0.14 dB at most at the fast corners. No other figure moved.
 
 The step time fell because vcas now comes from a shunt of a few hundred ohms in place of the 2.1 kohm feed, so gs no longer pulls it down while it charges the steering bypass. The high-gain model's P1dB fell by 1.7 to 1.9 dB because it now sees stage 1 ahead of stage 2, not because the macro compresses earlier: the measured P1dB at tt is -19.95 dBm against -20.00 dBm on the extracted core before the whole macro was drawn.
 

@@ -40,7 +40,7 @@ The enable block translates en to the vdd domain with a current-limited hv nmos 
 
 ## Results
 
-Every figure is from the whole `make signoff` run on commit 36af5b8 (2026-12-24), in which signoff/core.toml ended SIGNOFF PASS. signoff/haavi.toml ended SIGNOFF FAIL in that run on two items that were then mended without a change to the circuit: the model's line-settling term read 307 ns at ss_hot, and the one-shot fault crashed the line-settling deck at ss_hot (see the notes on the model's settling window and on the settling deck's solver). The model's line settling below is from the model_settle bench of commit 1a5297b at the five corners. Every macro deck simulates the flat extracted top cell (both stages, the bias and the enable as drawn), and the stage, bias and enable benches the extracted block alone. The corner columns are the high-gain state (gstep low), and the last column gives the low-gain state's figure at its worst corner with the project's limit for that state. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the rows at 2.5 V and 85 C run every process there. The datasheet (doc/datasheet.rst) gives every figure with its mark and the design review what moved with the cascode lines.
+Every figure is from the whole `make signoff` run on commit 36af5b8 (2026-12-24), in which signoff/core.toml ended SIGNOFF PASS. signoff/haavi.toml ended SIGNOFF FAIL in that run on two items that were then mended without a change to the circuit: the model's line-settling term read 307 ns at ss_hot, and the one-shot fault crashed the line-settling deck at ss_hot (see the notes on the model's settling window and on the settling deck's solver). The line settling, the step time and the model's line settling and input P1dB are from the clean-clone CI run of commit 913aded, whose decks for them changed solver or step (see the note on CI's CPU budget). Every macro deck simulates the flat extracted top cell (both stages, the bias and the enable as drawn), and the stage, bias and enable benches the extracted block alone. The corner columns are the high-gain state (gstep low), and the last column gives the low-gain state's figure at its worst corner with the project's limit for that state. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the rows at 2.5 V and 85 C run every process there. The datasheet (doc/datasheet.rst) gives every figure with its mark and the design review what moved with the cascode lines.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Low-gain state, worst (limit) |
 |---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure is from the whole `make signoff` run on commit 36af5b8 (2026-12-24)
 | Settled transient gain after wake (dB) | >= 13 | 20.83 | 22.83 | 17.94 | 18.89 | 23.89 | |
 | Wake-up from a settled off state (ns) | <= 200 | 53.6 | 57.5 | 72.1 | 52.6 | 42.6 | 73.1 at ss_hot (<= 200) |
 | Wake-up after a 20, 70, 150 ns off gap (ns) | <= 200 | | | 55.0, 66.6, 70.9 | | | |
-| Lines within 1 mV after en rising (ns) | <= 200 | 95.7 | 111.4 | 112.8 | 85.5 | 73.7 | |
+| Lines within 1 mV after en rising (ns) | <= 200 | 94.6 | 109.7 | 112.0 | 85.3 | 72.8 | |
 | Step time, gstep edge to lines within 1 mV (ns) | project, <= 100 | 29.9 | 31.5 | 35.1 | 29.1 | 24.1 | 35.1 at ss_hot |
 | Step with a -40 dBm tone, output within 1 dB (ns) | project, <= 100 | | | 23.3 | | | |
 | Bias loop phase margin, normal and quick-charge (deg) | >= 45 | 56.7 | 57.1 | 59.5 | 56.6 | 54.4 | |
@@ -68,24 +68,24 @@ Every figure is from the whole `make signoff` run on commit 36af5b8 (2026-12-24)
 | Core S21 alone, ideal reference (dB) | >= 13 | 21.01 | 23.09 | 18.31 | 19.03 | 24.02 | |
 | Model S21 at 24 GHz, against the extracted macro (dB) | <= 0.5 | 0.009 | 0.011 | 0.010 | 0.008 | 0.008 | 0.008 at ss_cold (<= 0.5) |
 | Model NF at 24 GHz (dB) | project, <= 6.0 | 4.038 | 3.505 | 5.242 | 4.503 | 2.881 | |
-| Model line settling (ns) | project, <= 200 | 96.3 | 112.2 | 112.6 | 85.7 | 74.4 | |
-| Model input P1dB at 24 GHz (dBm) | stretch, >= -20 | -20.03 | -23.90 | -21.94 | -14.11 | -18.75 | -16.80 at ss_cold (>= -15, missed) |
+| Model line settling (ns) | project, <= 200 | 95.9 | 111.6 | 112.4 | 85.6 | 74.1 | |
+| Model input P1dB at 24 GHz (dBm) | stretch, >= -20 | -20.03 | -23.89 | -21.92 | -14.19 | -18.83 | -16.81 at ss_cold (>= -15, missed) |
 | Measured input P1dB at 24 GHz (dBm) | project, >= -20 at ss_cold | | -23.88 | | | | -16.75 at ss_cold (>= -15, missed) |
 
-Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes, the tone step and the wake with gstep high run at ss_hot alone, the slowest corner, and the measured compression rows at ss_cold alone, the corner that sets both states' compression. The rows marked project, the gap, line-settling, reference-cascode and enable rows and every low-gain row are rows of the project's own configurations, and the enable rows are taken on the extracted enable in signoff/core.toml. Over ten mismatch samples at tt, S21 spans 19.84 to 22.27 dB, the active current 9.67 to 11.49 mA, the line settling 94.9 to 97.4 ns and the S21 step 10.09 to 12.32 dB. The stretch noise figure of 5 dB at tt is met (4.04 dB).
+Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes, the tone step and the wake with gstep high run at ss_hot alone, the slowest corner, and the measured compression rows at ss_cold alone, the corner that sets both states' compression. The rows marked project, the gap, line-settling, reference-cascode and enable rows and every low-gain row are rows of the project's own configurations, and the enable rows are taken on the extracted enable in signoff/core.toml. Over ten mismatch samples at tt, S21 spans 19.84 to 22.27 dB, the active current 9.67 to 11.49 mA, the line settling 93.8 to 96.5 ns and the S21 step 10.09 to 12.32 dB. The stretch noise figure of 5 dB at tt is met (4.04 dB).
 
-The compression of both states at the three corners that set it, measured on the extracted macro (`make compression`, commit 36af5b8, doc/records/compression.csv) with the model beside it:
+The compression of both states at the three corners that set it, measured on the extracted macro (`make compression`, commit 913aded, doc/records/compression.csv) with the model beside it:
 
 | State | Figure | tt | ss_cold | ss_hot |
 |---|---|---|---|---|
 | high gain | input P1dB, measured (dBm) | -19.95 | -23.98 | -21.87 |
-| high gain | input P1dB, model (dBm) | -20.03 | -23.90 | -21.94 |
+| high gain | input P1dB, model (dBm) | -20.03 | -23.89 | -21.92 |
 | low gain | input P1dB, measured (dBm) | -12.93 | -16.77 | -15.91 |
-| low gain | input P1dB, model (dBm) | -13.36 | -16.80 | -15.47 |
+| low gain | input P1dB, model (dBm) | -13.40 | -16.81 | -15.49 |
 
-The model takes each stage's cubic in place in the two-stage chain in both states and agrees with the measured record within 0.08 dB in the high-gain state and 0.44 dB in the low-gain state. The stretch compression row is met at tt and at the fast corners and missed at ss_cold and ss_hot.
+The model takes each stage's cubic in place in the two-stage chain in both states and agrees with the measured record within 0.09 dB in the high-gain state and 0.47 dB in the low-gain state. The stretch compression row is met at tt and at the fast corners and missed at ss_cold and ss_hot.
 
-Four rows are missed and stand in signoff/pending with their best figures: the low-gain noise figure (8.0 to 10.8 dB against 8 dB), the low-gain input P1dB of the model (-16.80 dBm at ss_cold and -15.47 dBm at ss_hot against -15 dBm), and the measured input P1dB at ss_cold in both states (-23.88 dBm against -20 dBm and -16.75 dBm against -15 dBm). The cascode lines that follow Vbe lifted Q1's headroom from -0.07 V to 0.24 V at ss_cold, but the compression there is set by stage 2's input swing on its Q1 and Q2 junctions and did not move (see the note on cascode headroom and compression, and the note on the low-gain compression for the earlier attempts). Every planted fault is caught.
+Four rows are missed and stand in signoff/pending with their best figures: the low-gain noise figure (8.0 to 10.8 dB against 8 dB), the low-gain input P1dB of the model (-16.81 dBm at ss_cold and -15.49 dBm at ss_hot against -15 dBm), and the measured input P1dB at ss_cold in both states (-23.88 dBm against -20 dBm and -16.75 dBm against -15 dBm). The cascode lines that follow Vbe lifted Q1's headroom from -0.07 V to 0.24 V at ss_cold, but the compression there is set by stage 2's input swing on its Q1 and Q2 junctions and did not move (see the note on cascode headroom and compression, and the note on the low-gain compression for the earlier attempts). Every planted fault is caught.
 
 ## Layout
 
@@ -129,7 +129,7 @@ gstep may change while the macro is active or in power-down. In power-down the m
 
 The project needs `signoff`, the sign-off command installed on the design machines. `signoff run signoff/haavi.toml` runs every bench at every corner and the mismatch samples, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-A clean-clone `.ci/run` of commit 1f8f1fe with an empty HOME on 8 cores ended with exit 0 (151 tests passed, signoff/core.toml SIGNOFF PASS, signoff/haavi.toml SIGNOFF OPEN with the four rows of signoff/pending, 6 of 6 faults caught, no antenna violation) in 1565 s wall and 139.6 CPU-minutes (user plus sys). That is over the 110 CPU-minutes that keep a 2-core machine inside CI's 120-minute limit, and the overrun stands in signoff/pending. Its values.csv files equal those of the `make signoff` run on 36af5b8 that the results cite, except the model's line settling, which the results give from this run's bench. The CPU time of a whole run moves by 20 percent or more between runs on these machines (see the design review).
+A clean-clone `.ci/run` of commit 913aded with an empty HOME on 8 cores ended with exit 0 (151 tests passed, signoff/core.toml SIGNOFF PASS, signoff/haavi.toml SIGNOFF OPEN with the four rows of signoff/pending, 6 of 6 faults caught, no antenna violation) in 1101 s wall and 93.6 CPU-minutes (user plus sys), inside the 110 CPU-minutes that keep a 2-core machine inside CI's 120-minute limit. Its figures equal those of the `make signoff` run on 36af5b8 except the rows whose decks changed solver or step since (line settling, step time, the model's settling and compression), which the results give from this run. The CPU time of a whole run moves by 20 percent or more between runs on these machines (see the design review).
 
 ## Set-up and tests
 
