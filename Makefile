@@ -118,6 +118,7 @@ plots: records extract
 	@for bench in sparam sparam_low noise; do \
 	    signoff sim signoff/haavi.toml $$bench --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/plots/$$bench || exit 1; done
 	signoff sim signoff/haavi.toml wake --corner tt,ss_hot --samples 0 -j $(JOBS) --out build/plots/wake
+	signoff sim signoff/haavi.toml step_tone --corner ss_cold,ss_hot --samples 0 -j $(JOBS) --out build/plots/step_tone
 	$(VENV)/bin/python doc/plots.py
 
 # datasheet table from the last whole run of each configuration

@@ -5,10 +5,10 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 vqc qc 0 0
 
-xb iref vb1 vb2 vcas vcas2 vb1r vb2r vb1s vb2s pd pdb qc vdd 0 bias
-xs1 0 out1 vb1 vb2 vcas 0 vdd 0 0 vdd 0 stage
+xb iref vb1 vb2 vcas vcas2 glim goff vb1r vb2r vb1s vb2s pd pdb qc vdd 0 bias
+xs1 0 out1 vb1 vb2 vcas goff vdd 0 0 vdd 0 stage
 rl1 vdd out1 20
-xs2 0 out2 vb1 vb2 vcas2 0 vdd 0 0 vdd 0 stage
+xs2 0 out2 vb1 vb2 vcas2 goff vdd 0 0 vdd 0 stage
 rl2 vdd out2 20
 
 * loop breaks, series source toward the reference base feed and shunt injection on that side

@@ -8,7 +8,7 @@ iref vdd irefi dc 20u
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 vqc qc 0 0
-xdut in ld1 ld2 out irefi vb1r vb1 vb2r vb2 vcas pd pdb qc 0 vdd rtn1 rtn2 rtnc1 rtnc2 vdd 0 core
+xdut in ld1 ld2 out irefi vb1r vb1 vb2r vb2 vcas glim goff pd pdb qc goff vdd rtn1 rtn2 rtnc1 rtnc2 vdd 0 core
 
 xlg p1 in coil l={lg}
 xld1 vdd ld1 coil l={ld1}

@@ -29,18 +29,25 @@ cpd pd 0 100f
 cpdb pdb 0 100f
 cqc qc 0 200f
 
+* limiter gate and off level, as the bias gives them: a replica pmos from vcas on a 12 ua sink,
+* and a diode on a 5 ua feed
+xmrep glim glim vcas vdd sg13_hv_pmos w=40u l=0.5u ng=4
+bglim glim 0 i=12u*tanh(max(v(glim),0)/0.1)
+bgoff vdd goff i=5u*tanh(max(v(vdd)-v(goff),0)/0.1)
+xqoff goff goff 0 0 npn13G2 Nx=1
+
 * steering base feed and bypass, and the feedback switch gate, as stage 1 loads gs and gf
 rgs gs b4 580
 cgs b4 0 0.6p
 rgf gf g2 20k
 cgf g2 0 30f
 
-xen en gstep iref irefi vcas pd pdb qc gs gf vddblock 0 enable
+xen en gstep iref irefi vcas glim goff pd pdb qc gs gf vddblock 0 enable
 
 .control
 set num_threads=1
 save v(ens) v(en) v(vdd) v(pd) v(pdb) v(qc) v(xen.timer) i(vmeas) i(vrefmeas)
-save v(gstep) v(gs) v(gf) v(vcas)
+save v(gstep) v(gs) v(gf) v(vcas) v(goff)
 
 * trapezoidal ringing on the supply current reads as microamps, so gear is used
 option method=gear
@@ -126,7 +133,8 @@ echo "idd_off_ua = $&idd_off_ua"
 * gain state held in power-down with gstep high
 meas tran step_high max v(gstep)
 let step_mid = step_high/2
-meas tran gs_pd_max max v(gs) from=3.1u to=3.4u
+let gs_above_off = v(gs) - v(goff)
+meas tran gs_pd_max max gs_above_off from=3.1u to=3.4u
 meas tran gf_pd_min min v(gf) from=3.1u to=3.4u
 let gs_pd_max_mv = gs_pd_max*1e3
 echo "gs_pd_max_mv = $&gs_pd_max_mv"
@@ -134,7 +142,8 @@ echo "gf_pd_min_v = $&gf_pd_min"
 
 * low-gain state after a wake with gstep high
 let vcas_end = v(vcas)[length(v(vcas))-1]
-let gs_mid = vcas_end/2
+let off_end = v(goff)[length(v(goff))-1]
+let gs_mid = (vcas_end + off_end)/2
 meas tran wake_en when v(en)=$&en_mid rise=1 td=3.39u
 meas tran wake_gf when v(gf)=$&half fall=1 td=3.39u
 meas tran wake_gs when v(gs)=$&gs_mid rise=1 td=3.39u

@@ -129,6 +129,10 @@ powerdown = [reverse_vbe(plot_off, stage) for stage in (1, 2)]
 print(f"steer_vbe_reverse_powerdown_v = {max(powerdown):.4f}")
 off_states = [reverse_vbe(plot_on, 1), reverse_vbe(plot_on, 2), reverse_vbe(plot_low, 2)] + powerdown
 print(f"steer_vbe_reverse_v = {worst(off_states, 'max'):.4f}")
+print(f"steer_vbe_reverse_least_v = {worst(off_states, 'min'):.4f}")
+for state, plot in (("high", plot_on), ("low", plot_low), ("powerdown", plot_off)):
+    print(f"goff_{state}_v = {level(plot, 'xdut.xt.goff'):.4f}")
+print(f"glim_below_vcas_v = {level(plot_on, 'xdut.xt.vcas') - level(plot_on, 'xdut.xt.glim'):.4f}")
 
 # cascode headroom: q1's collector-base voltage (x - b1) and q3's (ld - b3), both stages, active states
 headroom, cascode_vcb = [], []

@@ -37,10 +37,11 @@ def at(name, moment):
 gf_low, gs_low = at("v(xdut.xt.gf)", windows["rise"][1]), at("v(xdut.xt.gs)", windows["rise"][1])
 gf_high, gs_high = at("v(xdut.xt.gf)", windows["fall"][1]), at("v(xdut.xt.gs)", windows["fall"][1])
 vcas_low = at("v(xdut.xt.vcas)", windows["rise"][1])
+off_high = at("v(xdut.xt.goff)", windows["fall"][1])
 if not (gf_low < 0.1 * vdd and abs(gs_low - vcas_low) < 0.1):
     sys.exit(f"no low-gain state after gstep rose (gf {gf_low:.3f} V, gs {gs_low:.3f} V, vcas {vcas_low:.3f} V)")
-if not (gf_high > 0.9 * vdd and abs(gs_high) < 0.1):
-    sys.exit(f"no high-gain state after gstep fell (gf {gf_high:.3f} V, gs {gs_high:.3f} V)")
+if not (gf_high > 0.9 * vdd and abs(gs_high - off_high) < 0.1):
+    sys.exit(f"no high-gain state after gstep fell (gf {gf_high:.3f} V, gs {gs_high:.3f} V, goff {off_high:.3f} V)")
 
 # time to 1 mv of the value at the end of each window
 worst = {}
@@ -57,6 +58,14 @@ print(f"step_ns = {1e9 * max(worst.values()):.2f}")
 for node, trace in traces.items():
     before = float(np.interp(rise, time, trace))
     print(f"{node}_shift_mv = {1e3 * (float(np.interp(windows['rise'][1], time, trace)) - before):.3f}")
+
+# greatest departure of vcas from its value at each edge, within that edge's window
+movement = {}
+for edge, (start, end) in windows.items():
+    inside = (time >= start) & (time <= end)
+    movement[edge] = float(np.max(np.abs(traces["vcas"][inside] - np.interp(start, time, traces["vcas"]))))
+    print(f"vcas_move_{edge}_mv = {1e3 * movement[edge]:.2f}")
+print(f"vcas_move_mv = {1e3 * max(movement.values()):.2f}")
 
 settled = time < rise - GUARD
 print(f"start_drift_mv = {1e3 * max(np.ptp(trace[settled]) for trace in traces.values()):.4f}")

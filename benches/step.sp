@@ -17,7 +17,7 @@ xdut rfin rfout en gstep iref vdd 0 haavi
 rs rfin 0 50
 rl rfout 0 50
 
-.save v(gstep) v(xdut.xt.gs) v(xdut.xt.gf) v(xdut.xt.vb1) v(xdut.xt.vb2) v(xdut.xt.vcas)
+.save v(gstep) v(xdut.xt.gs) v(xdut.xt.gf) v(xdut.xt.vb1) v(xdut.xt.vb2) v(xdut.xt.vcas) v(xdut.xt.goff)
 .save v(xdut.xt.xc_xs1_b1) v(xdut.xt.xc_xs1_b2)
 
 .control

@@ -1,4 +1,4 @@
-.subckt bias iref vb1 vb2 vcas vcas2 vb1r vb2r vb1s vb2s pd pdb qc vdd vss
+.subckt bias iref vb1 vb2 vcas vcas2 glim goff vb1r vb2r vb1s vb2s pd pdb qc vdd vss
 
 * iref sink and nmos mirror
 xmn_ref1 iref iref vss vss sg13_hv_nmos w=2u l=1u $ 10 ua unit, small gate so iref charges the mirror quickly
@@ -155,6 +155,21 @@ xqb2 m2 m2 foot2 vss npn13G2 Nx=1
 xmn_foot2 foot2 pdb vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xmn_link vcas2 pd vcas vss sg13_hv_nmos w=1u l=0.45u $ the divider holds both lines in power-down
 
+* steering switch limit
+* A pmos diode from vcas carries one mirror unit; the enable's limiter, two and a half of these on
+* the same source, lets gs draw about 30 ua from vcas while it ramps the steering bypass. Both sit
+* near weak inversion, so that the limiter, in triode once gs has arrived, drops little of the
+* steering pair's base current.
+xmp_glim glim glim vcas vdd sg13_hv_pmos w=40u l=0.5u ng=4 $ source on vcas, as the limiter's
+xmn_glim glim iref vss vss sg13_hv_nmos w=2u l=1u $ 10 ua unit, about 12 ua at its vds
+
+* off level of both steering pairs
+* One junction above vss while active, so the pairs sit 0.2 to 0.6 v reverse biased; in power-down
+* the diode opens and the tap at the middle of the divider's lower leg holds the level at 0.3 vdd.
+xmp_goff goff pg vdd vdd sg13_hv_pmos w=1.2u l=1u $ a tenth of a 50 ua unit
+xqoff goff goff foff vss npn13G2 Nx=1 $ sinks the charge of a gstep fall
+xmn_foff foff pdb vss vss sg13_hv_nmos w=4u l=0.45u ng=2 $ opens the diode in power-down
+
 * reference cascode base
 * vcr hangs from vdd, not from vcas, and sits about 0.3 v below vcas, so the reference cascodes
 * keep 0.3 v of vce at ff, 85 c. Hung from vcas it followed the stages' cascode base current
@@ -174,6 +189,7 @@ xmn_h2off h2 pd vss vss sg13_hv_nmos w=1u l=0.45u
 
 * power-down cascode divider
 xrdt vdd vcas vss rhigh w=0.5u l=800u $ 2.6 m
-xrdb vcas db vss rhigh w=0.5u l=1200u $ 3.9 m, holds vcas at 0.6 vdd
+xrdb1 vcas goff vss rhigh w=0.5u l=600u $ 1.95 m; with xrdb2, holds vcas at 0.6 vdd
+xrdb2 goff db vss rhigh w=0.5u l=600u $ 1.95 m, the off level at 0.3 vdd; while active the leg is open and xrdb1 feeds the diode 0.7 ua
 xmn_div db pd vss vss sg13_hv_nmos w=1u l=0.45u
 .ends bias

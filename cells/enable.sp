@@ -1,4 +1,4 @@
-.subckt enable en gstep iref irefi vcas pd pdb qc gs gf vdd vss
+.subckt enable en gstep iref irefi vcas glim goff pd pdb qc gs gf vdd vss
 
 * input stage
 xmin level en vss vss sg13_hv_nmos w=3u l=0.45u ng=1 $ several times the load at en 1.08 v, ss, -40 c
@@ -50,8 +50,13 @@ xmgn2 gnand pdb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmgq1 gf stepb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 xmgq2 gf pdb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 
-* steering level, vcas in the low-gain state and vss in the high-gain state
-xmsn gs gf vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ empties the 0.6 pf steering bypass in about 1 ns
-xmsp gs gf vcas vdd sg13_hv_pmos w=4u l=0.45u ng=1 $ gate at vdd sits 0.14 to 0.57 v above its source, so off
+* steering level, vcas in the low-gain state and the off level in the high-gain state
+* gs rises through a limiter that mirrors the bias's replica from vcas, so the steering bypass
+* ramps at about 30 ua and vcas moves by under 15 mv; it falls into goff, whose diode sinks the
+* charge. gs stays switched from vcas, so the steered share carries no offset between two sources.
+xmsn gs gf goff vss sg13_hv_nmos w=2u l=0.45u ng=1 $ empties the steering bypass into goff in a few ns
+xmlim lim glim vcas vdd sg13_hv_pmos w=100u l=0.5u ng=10 $ two and a half replicas, about 30 ua
+xrgsp gf gsp vss rhigh w=0.5u l=16u $ 52 k, spreads the gf edge on the switch's gate over a few ns
+xmsp gs gsp lim vdd sg13_hv_pmos w=16u l=0.45u ng=4 $ with the limiter as much base-current drop as the old 4 um switch
 
 .ends enable

@@ -20,6 +20,7 @@ RUNS = Path("build/plots")
 OUT = Path("doc/plots")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 WAKE_CORNERS = ["tt", "ss_hot"]
+STEP_CORNERS = ["ss_cold", "ss_hot"]
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange",
           "ff_hot": "tab:red", "ff_cold": "tab:green"}
 BAND = (23.0, 25.0)
@@ -175,8 +176,34 @@ def plot_wake():
     save(figure, "wake.png")
 
 
+def plot_step():
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for corner in STEP_CORNERS:
+        plot = read_raw(run_file("step_tone", corner, "step_tone.raw"))[-1]
+        time = plot["time"].real
+        step = plot["v(gstep)"].real
+        rise = crossings(time, step, 0.5 * step.max(), True)[0]
+        t_env, out = envelope(time, plot["v(rfout)"].real, TONE)
+        _, source = envelope(time, plot["v(src)"].real, TONE)
+        gain = db20(out / (0.5 * source))
+        axis.plot(1e9 * (t_env - rise), gain, color=COLORS[corner], lw=1.1, label=corner)
+
+    axis.axvline(0, color="0.4", lw=0.8, ls=":")
+    axis.grid(True, lw=0.4, color="0.85")
+    axis.set_xlabel("time from gstep rising (ns); gstep falls at 130 ns")
+    axis.set_ylabel("24 GHz gain (dB)")
+    axis.legend(fontsize=8, loc="upper right")
+    axis.set_title("Haavi gain step, 24 GHz output against the available -40 dBm tone
+"
+                   "extracted macro", fontsize=11)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footnote(figure, "step_tone")
+    save(figure, "step.png")
+
+
 plot_sparams("sparam", "high-gain", "sparams.png")
 plot_sparams("sparam_low", "low-gain", "sparams_low.png")
 plot_stability()
 plot_noise()
 plot_wake()
+plot_step()

@@ -16,8 +16,12 @@ POWER_NETS = ("vdd", "vss")
 GAP = 0.5
 MARGIN = 0.5
 PORT_HEIGHT = 1.5
+WELL = 0.4
 
+# port boxes by net, and the top-edge ones again on their own, because goff has a port on each
+# edge and PORTS keeps its bottom one
 PORTS = {}
+TOP_EDGE = {}
 
 
 def cut(cell, bottom, x, y):
@@ -305,20 +309,25 @@ def rows(layout):
     foot = mos_unit(layout, "nmosHV", 20, 0.45, 4)
     shift_rsil = chain_unit(layout, "rsil", 0.5, 25, 8, [0, 8], gap=0)
 
-    # power-down divider, its switch, the kick capacitors and the level shifts of both cascode lines
-    # The divider is 80 rhigh units of 25 um in series, 32 for xrdt and 48 for xrdb, and xrs1 and
-    # xrs2 are 8 rsil units each. lvs merges series resistors of one type, so they match the long
-    # resistors of the schematic.
-    divider = [tie, (chain_unit(layout, "rhigh", 0.5, 25, 80, [0, 32, 80], gap=0), dict(n0="vdd", n32="vcas", n80="db")),
+    # power-down divider, its switch, the kick capacitors and the level shifts of both cascode lines,
+    # then the steering limit replica and the off-level pmos in a well of their own
+    # The divider is 80 rhigh units of 25 um in series, 32 for xrdt and 24 each for xrdb1 and xrdb2,
+    # and xrs1 and xrs2 are 8 rsil units each. lvs merges series resistors of one type between taps,
+    # so they match the long resistors of the schematic.
+    divider = [tie, (chain_unit(layout, "rhigh", 0.5, 25, 80, [0, 32, 56, 80], gap=0),
+                     dict(n0="vdd", n32="vcas", n56="goff", n80="db")),
                (clamp, mos("db", "pd", "vss")), tie,
                0.5, (cap_unit(layout, 8), dict(t="iref", b="pdb")), 0.5,
                (cap_unit(layout, 14), dict(t="pg", b="pd")), 0.5, tie,
                (shift_rsil, dict(n0="vcas", n8="s1")),
                (chain_unit(layout, "rppd", 0.5, 8, 1, [0, 1]), dict(n0="s1", n1="t1")),
                (chain_unit(layout, "rppd", 0.5, 10.5, 1, [0, 1]), dict(n0="t2", n1="s2")),
-               (shift_rsil, dict(n0="s2", n8="vcas2")), tie]
+               (shift_rsil, dict(n0="s2", n8="vcas2")), tie, 1.0, well,
+               (mos_unit(layout, "pmosHV", 1.2, 1), mos("goff", "pg", "vdd")),
+               (mos_unit(layout, "pmosHV", 40, 0.5, 4), mos("glim", "glim", "vcas"))]
 
-    # nmos mirror and its cascode line sinks, power-down clamps, then the stacks of both cascode lines
+    # nmos mirror and its cascode line sinks, power-down clamps, the stacks of both cascode lines,
+    # then the limit replica's sink and the off-level diode
     # The gaps about the t2 sink put its pins between the c1 and vdd risers.
     mirror_n = [tie, (nmos, mos("pg", "iref", "vss")), (nmos, mos("pg", "iref", "vss")),
                 (nmos, mos("iref", "iref", "vss")), (nmos, mos("pg", "iref", "vss")),
@@ -332,7 +341,9 @@ def rows(layout):
                 (foot, mos("foot1", "pdb", "vss")), (reference, npn("m1", "m1", "foot1")),
                 (reference, npn("vcas", "t1", "m1")), (clamp, mos("vcas2", "pd", "vcas")),
                 (reference, npn("vcas2", "t2", "m2")), (reference, npn("m2", "m2", "foot2")),
-                (foot, mos("foot2", "pdb", "vss")), tie]
+                (foot, mos("foot2", "pdb", "vss")), tie,
+                (nmos, mos("glim", "iref", "vss")), (reference, npn("goff", "goff", "foff")),
+                (mos_unit(layout, "nmosHV", 4, 0.45, 2), mos("foff", "pdb", "vss")), tie]
 
     # pmos mirror, line units interleaved about the diode, then the quick-charge switches and the
     # first eight vcas feeds
@@ -393,8 +404,8 @@ def rows(layout):
 # Nets in one group share a track and are listed from left to right.
 TRACKS = [
     # divider and nmos mirror
-    [["vss"], ["vdd"], ["iref"], ["pg"], ["vcr", "h2", "s1"], ["vcas"], ["h1", "qc"], ["c2", "qcb", "vcas2"],
-     ["c1", "db", "m1", "foot2"], ["foot1", "m2", "s2"], ["t1"], ["t2"], ["pdb"], ["pd"]],
+    [["vss"], ["vdd"], ["iref"], ["pg"], ["vcr", "h2", "s1"], ["vcas"], ["h1", "qc", "glim"], ["c2", "qcb", "vcas2"],
+     ["c1", "db", "m1", "foot2", "foff"], ["foot1", "m2", "s2"], ["t1"], ["t2"], ["pdb"], ["pd"], ["goff"]],
 
     # pmos mirror and references
     [["vdd"], ["vss"], ["c1", "k2", "f2"], ["pg"], ["f1", "br2"], ["c2", "vcas2"], ["br1", "er1", "vb2s"],
@@ -408,17 +419,18 @@ TRACKS = [
     [["vss"], ["a1", "vb2", "f2"], ["vb1"], ["f1"]],
 
     # top ports
-    [["vb1"], ["vcas"], ["vcas2"], ["vb2"]],
+    [["vb1", "goff"], ["vcas"], ["vcas2"], ["vb2"]],
 ]
 
 # Metal4 risers and ports by x in the placement frame, before the origin moves to the lower-left
-# corner. The core ties vb1s to vb1r and vb2s to vb2r, so those ports sit side by side.
+# corner. The core ties vb1s to vb1r and vb2s to vb2r, so those ports sit side by side. goff
+# leaves at the top edge as well, for stage 2's gs, on one riser up the right side of the bias.
 BOTTOM_PORTS = {"iref": 33.0, "vb1r": 36.35, "vb1s": 37.85, "vdd": 42.6, "vb2s": 44.95, "vb2r": 46.3,
-                "pdb": 47.65, "vss": 50.0, "pd": 53.05, "qc": 105.9}
+                "pdb": 47.65, "vss": 50.0, "pd": 53.05, "qc": 105.9, "glim": 110.0, "goff": 138.2}
 RISERS = {"vb1": 13.45, "pg": 27.85, "vcs": 32.1, "h1": 33.9, "c2": 34.55, "c1": 38.6, "vcr": 52.05,
           "a1": 57.25, "f1": 60.8, "vb2": 72.7, "hs1": 74.45, "h2": 78.2, "qcb": 78.85, "a2": 80.15,
           "hs2": 80.8, "f2": 90.4, "vcas": 123.23, "vcas2": 128.21}
-TOP_PORTS = {"vb1": 21.25, "vcas": 63.75, "vcas2": 66.75, "vb2": 106.3}
+TOP_PORTS = {"vb1": 21.25, "vcas": 63.75, "vcas2": 66.75, "vb2": 106.3, "goff": 138.2}
 
 
 class Floor:
@@ -430,7 +442,9 @@ class Floor:
 
     def __init__(self, cell):
         self.cell = cell
-        self.y = 0.0
+
+        # room for the well of a pmos in the bottom row
+        self.y = WELL
         self.channels = []
 
     def place(self, items, y, mirror):
@@ -465,7 +479,7 @@ class Floor:
                 area = run[0]
                 for other in run[1:]:
                     area = area + other
-                area = area.enlarged(0.4, 0.4)
+                area = area.enlarged(WELL, WELL)
                 kit.rect(self.cell, "NWell", area.left, area.bottom, area.right, area.top)
                 kit.rect(self.cell, "ThickGateOx", area.left, area.bottom, area.right, area.top)
                 run = []
@@ -536,6 +550,7 @@ class Floor:
 
         # top ports
         PORTS.clear()
+        TOP_EDGE.clear()
         for net, x in TOP_PORTS.items():
             ty = last["tracks"][net][0]
             kit.square(cell, "Via3", x, ty, kit.CUT)
@@ -543,7 +558,7 @@ class Floor:
             port = kit.rect(cell, "Metal3", x - 0.75, top_edge - PORT_HEIGHT + 0.3, x + 0.75, top_edge)
             cut_array(cell, "Metal3", x - 0.5, top_edge - PORT_HEIGHT + 0.3, x + 0.5, top_edge)
             kit.label(cell, "Metal3", x, top_edge - PORT_HEIGHT / 2, net)
-            PORTS[net] = ("Metal3", port)
+            PORTS[net] = TOP_EDGE[net] = ("Metal3", port)
 
         # risers from the lowest track of a net to its highest, or from the bottom edge for a port
         for net, x in risers.items():
@@ -574,8 +589,9 @@ class Floor:
         frame = cell.dbbox()
         shift = db.DTrans(-frame.left, -frame.bottom)
         cell.transform(shift)
-        for net, (metal, port) in PORTS.items():
-            PORTS[net] = (metal, port.transformed(shift))
+        for ports in (PORTS, TOP_EDGE):
+            for net, (metal, port) in ports.items():
+                ports[net] = (metal, port.transformed(shift))
 
 
 def draw(layout):

@@ -13,11 +13,11 @@ LINE_WIDTH = 1.0
 
 # channel tracks from the bias upward; gs and gf come from stage 1 alone, and
 # stage 2 takes its cascode base from vcas2 and holds the high-gain state with
-# its gs on vss and its gf on vdd
-TRACKS = ["vb1", "vb2", "vcas", "vcas2", "vss", "vdd", "gs", "gf"]
+# its gs on the bias's off level goff and its gf on vdd
+TRACKS = ["vb1", "vb2", "vcas", "vcas2", "vss", "vdd", "gs", "gf", "goff"]
 STAGE_LINES = ["vb1", "vb2", "vcas", "vss", "vdd", "gs", "gf"]
-BIAS_LINES = ["vb1", "vb2", "vcas", "vcas2"]
-SECOND_STAGE = {"vcas": "vcas2", "gs": "vss", "gf": "vdd"}
+BIAS_LINES = ["vb1", "vb2", "vcas", "vcas2", "goff"]
+SECOND_STAGE = {"vcas": "vcas2", "gs": "goff", "gf": "vdd"}
 COUT = 18.0
 
 # port boxes in core coordinates, filled by draw(); the top cell wires to them
@@ -76,8 +76,8 @@ def draw(layout):
         metal, box = stage_ports[name]
         return metal, box.moved(*origins[index])
 
-    def bias_port(name):
-        metal, box = bias_ports[name]
+    def bias_port(name, ports=bias_ports):
+        metal, box = ports[name]
         return metal, box.moved(bias_x, bias_y)
 
     def track(name):
@@ -90,12 +90,12 @@ def draw(layout):
             target = SECOND_STAGE.get(name, name) if index == 1 else name
             drops[target].append(drop(core, stage_port(index, name), track(target)))
     for name in BIAS_LINES:
-        drops[name].append(drop(core, bias_port(name), track(name)))
+        drops[name].append(drop(core, bias_port(name, bias.TOP_EDGE), track(name)))
     PORTS.clear()
-    # vcas2 stays inside the core, so it has no label
+    # vcas2 stays inside the core, so it has no label, and goff has its port on the bias's bottom edge
     for name, xs in drops.items():
         line = bus(core, xs, track(name))
-        if name not in ("vss", "vdd", "vcas2"):
+        if name not in ("vss", "vdd", "vcas2", "goff"):
             kit.label(core, "Metal4", xs[0], track(name), name)
             PORTS[name] = ("Metal4", line)
 
@@ -146,7 +146,7 @@ def draw(layout):
             kit.label(core, metal, box.center().x, box.center().y, f"{name}{index + 1}")
             PORTS[f"{name}{index + 1}"] = (metal, box)
     for name, port in (("iref", "irefi"), ("pd", "pd"), ("pdb", "pdb"), ("qc", "qc"),
-                       ("vb1r", "vb1r"), ("vb2r", "vb2r")):
+                       ("glim", "glim"), ("goff", "goff"), ("vb1r", "vb1r"), ("vb2r", "vb2r")):
         metal, box = bias_port(name)
         kit.label(core, metal, box.center().x, box.center().y, port)
         PORTS[port] = (metal, box)

@@ -22,7 +22,7 @@ PMOS_EDGE = 19.1
 
 # name, x, w, l, drain, gate, source
 NMOS = [
-    ("xmsn", 5.2, 2, 0.45, "gs", "gf", "vss"),
+    ("xmsn", 5.2, 2, 0.45, "gs", "gf", "goff"),
     ("xmgn2", 7.5, 1, 0.45, "gnand", "pdb", "vss"),
     ("xmgn1", 9.8, 1, 0.45, "gf", "stepb", "gnand"),
     ("xmg2", 12.1, 3, 0.45, "stepb", "en", "gstep"),
@@ -41,7 +41,6 @@ NMOS = [
 ]
 
 PMOS = [
-    ("xmsp", 5.2, 4, 0.45, "gs", "gf", "vcas"),
     ("xmgq1", 7.5, 1, 0.45, "gf", "stepb", "vdd"),
     ("xmgq2", 9.8, 1, 0.45, "gf", "pdb", "vdd"),
     ("xmgp2", 12.1, 0.5, 2, "stepb", "stepa", "vdd"),
@@ -68,10 +67,12 @@ RESET_EDGE = 10.3
 LINKS = {"gnand": (4.7, 5.0), "stack": (4.7, 5.0)}
 
 # channel tracks; the bottom ports' nets lie lowest, so that their Metal4 risers end below
-# every pmos drop, and the top ports' nets highest
+# every pmos drop, and the top ports' nets highest, except glim and goff, whose port drops
+# lie clear of both rows
 TRACKS = {
     "en": 7.3, "gstep": 7.9, "iref": 8.5, "vss": 9.1,
     "stepa": 9.7, "stepb": 10.3, "level": 10.9, "wake": 11.5, "sleep": 12.1,
+    "glim": 13.3, "goff": 13.9,
     "gs": 14.5, "gf": 15.1, "vcas": 15.7, "irefi": 16.3, "pdb": 16.9, "pd": 17.5, "qc": 18.1,
 }
 
@@ -83,12 +84,27 @@ TRACKS.update({"running": 9.7, "qcb": 10.9, "timer": 12.1})
 VSS_RISER = 18.75
 
 PTAPS = [3.0, 18.2, 33.0, 46.5]
-NTAPS = [4.2, 18.6, 33.0]
+NTAPS = [-8.6, 4.2, 18.6, 33.0]
 REFERENCE_TAP = 45.2
 
-VDD_WELL = db.DBox(3.4, 18.1, 42.7, 27.8)
+VDD_WELL = db.DBox(-9.0, 18.1, 42.7, 27.8)
+LIMITER_WELL = db.DBox(-9.0, 13.6, 1.6, 18.1)
 REFERENCE_WELL = db.DBox(44.5, 18.1, 47.2, 27.8)
 VDD_RISER = (42.6, 44.2)
+
+# xmlim stands left of the pmos row, its fingers reaching down into the channel. xmsp heads the
+# row with its middle gs strip under the gs port, and both join on a lim bar along their tops.
+LIMITER_X = -8.3
+LIMITER_Y = 14.7
+SWITCH_X = 1.69
+LIM_Y = 25.1
+
+# xrgsp in two rhigh units of 8 um under the xmsp gate bar, because 16 um does not fit between the
+# vss rail and the well. They are joined at the bottom, so that both heads lie on top.
+GATE_UNIT = 8.0
+GATE_X = 2.3
+GATE_Y = 9.3
+GATE_PITCH = 0.9
 
 # xrshot in series units joined alternately at the top and the bottom, so that both ends lie on top
 SHOT_UNITS = 10
@@ -109,6 +125,8 @@ PORTS = {
     "pdb": ("Metal3", db.DBox(26.75, 27.0, 27.75, 28.0)),
     "pd": ("Metal3", db.DBox(31.35, 27.0, 32.35, 28.0)),
     "qc": ("Metal3", db.DBox(40.55, 27.0, 41.55, 28.0)),
+    "glim": ("Metal3", db.DBox(46.4, 27.0, 47.4, 28.0)),
+    "goff": ("Metal3", db.DBox(49.4, 27.0, 50.4, 28.0)),
     "en": ("Metal3", db.DBox(10.5, 0.0, 11.5, 1.0)),
     "gstep": ("Metal3", db.DBox(14.5, 0.0, 15.5, 1.0)),
     "iref": ("Metal3", db.DBox(38.5, 0.0, 39.5, 1.0)),
@@ -202,6 +220,66 @@ def mos(cell, channel, kind, device, edge, rail, well, links):
             pin(net, strip, at(-0.15))
 
 
+def fingers(cell, x, y, w, l, ng):
+    """An HV pmos with its gates joined on poly below the channel. Returns the x of every strip."""
+    kit.place(cell, kit.device(cell.layout(), "pmosHV", w=kit.um(w), l=kit.um(l), ng=ng), x, y)
+    pitch = l + 0.38
+    gates = [x + 0.34 + index * pitch for index in range(ng)]
+    for left in gates:
+        kit.rect(cell, "GatPoly", left, y - 0.62, left + l, y)
+        kit.square(cell, "Cont", left + l / 2, y - 0.4, 0.16)
+    kit.rect(cell, "GatPoly", gates[0], y - 0.62, gates[-1] + l, y - 0.26)
+    kit.rect(cell, "Metal1", x - 0.65, y - 0.55, gates[-1] + l / 2 + 0.13, y - 0.25)
+    return [x + 0.15 + index * pitch for index in range(ng + 1)]
+
+
+def limiter(cell, channel):
+    # xmlim, lim on its inner strips and vcas on a Metal1 bar above them
+    strips = fingers(cell, LIMITER_X, LIMITER_Y, 100, 0.5, 10)
+    drains, sources = strips[1::2], strips[0::2]
+    top = LIMITER_Y + 10
+    for x in drains:
+        kit.rect(cell, "Metal1", x - 0.08, top, x + 0.08, LIM_Y)
+        kit.cut(cell, "Metal1", x, LIM_Y)
+    for x in sources:
+        kit.rect(cell, "Metal1", x - 0.08, top, x + 0.08, top + 1.15)
+    kit.rect(cell, "Metal1", sources[0] - 0.08, top + 0.85, sources[-1] + 0.08, top + 1.15)
+    stack(cell, "Metal1", "Metal4", sources[-2], top + 1.0)
+    channel.drop("vcas", sources[-2], top + 1.0)
+    glim = (strips[-2] + strips[-1]) / 2
+    stack(cell, "Metal1", "Metal4", glim, LIMITER_Y - 0.4)
+    channel.drop("glim", glim, LIMITER_Y - 0.4)
+
+    # xmsp, gs on its outer strips and lim on the inner ones
+    strips = fingers(cell, SWITCH_X, PMOS_EDGE, 16, 0.45, 4)
+    pin = PMOS_EDGE + 0.15
+    for x in strips[0::2]:
+        kit.cut(cell, "Metal1", x, pin)
+    kit.rect(cell, "Metal2", strips[0], pin - WIRE / 2, strips[-1], pin + WIRE / 2)
+    stack(cell, "Metal2", "Metal4", strips[2], pin)
+    for x in strips[1::2]:
+        kit.rect(cell, "Metal1", x - 0.08, PMOS_EDGE + 4, x + 0.08, LIM_Y)
+        kit.cut(cell, "Metal1", x, LIM_Y)
+
+    # xrgsp, gsp up to the gate bar and gf down to its track
+    unit = kit.device(cell.layout(), "rhigh", w="0.5u", l=kit.um(GATE_UNIT))
+    right = GATE_X + GATE_PITCH
+    for x in (GATE_X, right):
+        kit.place(cell, unit, x, GATE_Y)
+    for layer in ("pSD", "nSD"):
+        kit.rect(cell, layer, GATE_X - 0.18, GATE_Y - 0.61, right + 0.68, GATE_Y + GATE_UNIT + 0.61)
+    extension = db.DBox(GATE_X - 0.2, GATE_Y - 0.61, right + 0.7, GATE_Y + GATE_UNIT + 0.61)
+    cell.shapes(cell.layout().layer(*EXTBLOCK)).insert(extension)
+    kit.rect(cell, "Metal1", GATE_X + 0.02, GATE_Y - 0.41, right + 0.48, GATE_Y - 0.15)
+    kit.rect(cell, "Metal1", GATE_X + 0.02, GATE_Y + GATE_UNIT + 0.15, GATE_X + 0.48, PMOS_EDGE - 0.4)
+    head = GATE_Y + GATE_UNIT + 0.28
+    kit.cut(cell, "Metal1", right + 0.25, head)
+    channel.rise("gf", right + 0.25, head)
+
+    # lim
+    kit.rect(cell, "Metal2", drains[0], LIM_Y - WIRE / 2, strips[3], LIM_Y + WIRE / 2)
+
+
 def one_shot(cell, channel):
     layout = cell.layout()
 
@@ -252,6 +330,7 @@ def draw(layout):
     for device in PMOS:
         mos(cell, channel, "pmosHV", device, PMOS_EDGE, sum(VDD_RAIL) / 2, "vdd", links)
     mos(cell, channel, "pmosHV", REFERENCE_P, PMOS_EDGE, sum(VDD_RAIL) / 2, "iref", links)
+    limiter(cell, channel)
     for net, xs in links.items():
         low, high = LINKS[net]
         kit.rect(cell, "Metal1", min(xs) - 0.08, low, max(xs) + 0.08, high)
@@ -259,8 +338,9 @@ def draw(layout):
     # thick oxide and wells
     kit.rect(cell, "ThickGateOx", 4.4, 1.78, 42.4, NMOS_EDGE + 0.96)
     kit.rect(cell, "ThickGateOx", 42.4, 1.78, 44.8, RESET_EDGE + 0.96)
-    kit.rect(cell, "ThickGateOx", 4.4, PMOS_EDGE - 0.96, 46.8, 25.72)
-    for well in (VDD_WELL, REFERENCE_WELL):
+    kit.rect(cell, "ThickGateOx", SWITCH_X - 0.62, PMOS_EDGE - 0.96, 46.8, 25.72)
+    kit.rect(cell, "ThickGateOx", LIMITER_X - 0.62, LIMITER_Y - 0.96, LIMITER_WELL.right, 25.72)
+    for well in (VDD_WELL, LIMITER_WELL, REFERENCE_WELL):
         kit.rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
 
     # rails and ties

@@ -16,7 +16,7 @@ LEAD = 6.0
 
 # enable outputs that rise straight into the bias, the leftmost on the highest jog so
 # that no rising wire meets another net's wire on Metal3
-RISING = ["irefi", "pdb", "pd", "qc"]
+RISING = ["irefi", "pdb", "pd", "qc", "glim", "goff"]
 
 # enable outputs that climb the left side to their channel tracks, and the x of each column
 CLIMBING = {"gs": -10.0, "gf": -8.0, "vcas": -6.0}

@@ -12,8 +12,8 @@ ren enp en 1k
 vstep stepp 0 {vlogic}
 rstep stepp gstep 1k
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
-xen en gstep iref irefi vcas pd pdb qc gs gf vdd 0 enable
-xb irefi vb1 vb2 vcas vcas2 vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
+xen en gstep iref irefi vcas glim goff pd pdb qc gs gf vdd 0 enable
+xb irefi vb1 vb2 vcas vcas2 glim goff vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
 
 * both stages in the chain of the core, tone of pin_dbm available from a 50 ohm source through lg
 * each stage is measured in its place in the chain, because stage 2 compresses far earlier behind
@@ -26,7 +26,7 @@ xs1 in1 ld1 vb1 vb2 vcas gs gf rtn1 rtnc1 vdd 0 stage
 xld1 vdd ld1 coil l={ld1}
 xret1 rtn1 0 ret l={lret} r={rret}
 xretc1 rtnc1 0 ret l={lretc} r={rretc}
-xs2 ld1 ld2 vb1 vb2 vcas2 0 vdd rtn2 rtnc2 vdd 0 stage
+xs2 ld1 ld2 vb1 vb2 vcas2 goff vdd rtn2 rtnc2 vdd 0 stage
 xld2 vdd ld2 coil l={ld2}
 xcout ld2 out cout
 rl out 0 50

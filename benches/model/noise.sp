@@ -8,15 +8,15 @@ ven enp 0 {vlogic}
 ren enp en 1k
 vstep gstep 0 0
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
-xen en gstep iref irefi vcas pd pdb qc gs gf vdd 0 enable
-xb irefi vb1 vb2 vcas vcas2 vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
+xen en gstep iref irefi vcas glim goff pd pdb qc gs gf vdd 0 enable
+xb irefi vb1 vb2 vcas vcas2 glim goff vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
 
 * sources and loads are noiseless, the 290 k source noise enters through the definition of f
 vs1 src1 0 dc 0 ac 1
 rs1 src1 m1 50 noisy=0
 ls1 m1 n1 1f
 cs1 n1 in1 1
-xs1 in1 o1 vb1 vb2 vcas 0 vdd rtn1 rtnc1 vdd 0 stage
+xs1 in1 o1 vb1 vb2 vcas goff vdd rtn1 rtnc1 vdd 0 stage
 xret1 rtn1 0 ret l={lret} r={rret}
 xretc1 rtnc1 0 ret l={lretc} r={rretc}
 xfeed1 vdd f1 coil l={ld1}
@@ -28,7 +28,7 @@ vs2 src2 0 dc 0 ac 1
 rs2 src2 m2 50 noisy=0
 ls2 m2 n2 1f
 cs2 n2 in2 1
-xs2 in2 o2 vb1 vb2 vcas2 0 vdd rtn2 rtnc2 vdd 0 stage
+xs2 in2 o2 vb1 vb2 vcas2 goff vdd rtn2 rtnc2 vdd 0 stage
 xret2 rtn2 0 ret l={lret} r={rret}
 xretc2 rtnc2 0 ret l={lretc} r={rretc}
 xfeed2 vdd f2 coil l={ld2}

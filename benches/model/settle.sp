@@ -11,15 +11,15 @@ ven enp 0 pwl(0 0 5n 0 5.1n {vlogic})
 ren enp en 1k
 vstep gstep 0 0
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
-xen en gstep iref irefi vcas pd pdb qc gs gf vdd 0 enable
-xb irefi vb1 vb2 vcas vcas2 vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
+xen en gstep iref irefi vcas glim goff pd pdb qc gs gf vdd 0 enable
+xb irefi vb1 vb2 vcas vcas2 glim goff vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
 
-xs1 in1 ld1 vb1 vb2 vcas 0 vdd rtn1 rtnc1 vdd 0 stage
+xs1 in1 ld1 vb1 vb2 vcas goff vdd rtn1 rtnc1 vdd 0 stage
 rt1 in1 0 50
 xld1 vdd ld1 coil l={ld1}
 xret1 rtn1 0 ret l={lret} r={rret}
 xretc1 rtnc1 0 ret l={lretc} r={rretc}
-xs2 in2 ld2 vb1 vb2 vcas2 0 vdd rtn2 rtnc2 vdd 0 stage
+xs2 in2 ld2 vb1 vb2 vcas2 goff vdd rtn2 rtnc2 vdd 0 stage
 rt2 in2 0 50
 xld2 vdd ld2 coil l={ld2}
 xcout ld2 out cout

@@ -8,19 +8,19 @@ ven enp 0 {vlogic}
 ren enp en 1k
 vstep gstep 0 0
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
-xen en gstep iref irefi vcas pd pdb qc gs gf vdd 0 enable
-xb irefi vb1 vb2 vcas vcas2 vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
+xen en gstep iref irefi vcas glim goff pd pdb qc gs gf vdd 0 enable
+xb irefi vb1 vb2 vcas vcas2 glim goff vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
 
 * each collector is fed through its own load coil behind a choke, so the stage keeps
 * the macro's dc drop while the coil stays out of the two-port
-xs1 in1 o1 vb1 vb2 vcas 0 vdd rtn1 rtnc1 vdd 0 stage
+xs1 in1 o1 vb1 vb2 vcas goff vdd rtn1 rtnc1 vdd 0 stage
 xret1 rtn1 0 ret l={lret} r={rret}
 xretc1 rtnc1 0 ret l={lretc} r={rretc}
 xfeed1 vdd f1 coil l={ld1}
 lchoke1 f1 o1 1m
 cblock1 o1 p2 1m
 
-xs2 in2 o2 vb1 vb2 vcas2 0 vdd rtn2 rtnc2 vdd 0 stage
+xs2 in2 o2 vb1 vb2 vcas2 goff vdd rtn2 rtnc2 vdd 0 stage
 xret2 rtn2 0 ret l={lret} r={rret}
 xretc2 rtnc2 0 ret l={lretc} r={rretc}
 xfeed2 vdd f2 coil l={ld2}

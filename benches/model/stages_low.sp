@@ -9,8 +9,8 @@ ren enp en 1k
 vstep stepp 0 {vlogic}
 rstep stepp gstep 1k
 biref vdd iref i=20u*tanh(max(v(vdd)-v(iref),0)/0.1)
-xen en gstep iref irefi vcas pd pdb qc gs gf vdd 0 enable
-xb irefi vb1 vb2 vcas vcas2 vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
+xen en gstep iref irefi vcas glim goff pd pdb qc gs gf vdd 0 enable
+xb irefi vb1 vb2 vcas vcas2 glim goff vb1r vb2r vb1r vb2r pd pdb qc vdd 0 bias
 
 * each collector is fed through its own load coil behind a choke, so the stage keeps
 * the macro's dc drop while the coil stays out of the two-port
@@ -21,7 +21,7 @@ xfeed1 vdd f1 coil l={ld1}
 lchoke1 f1 o1 1m
 cblock1 o1 p2 1m
 
-xs2 in2 o2 vb1 vb2 vcas2 0 vdd rtn2 rtnc2 vdd 0 stage
+xs2 in2 o2 vb1 vb2 vcas2 goff vdd rtn2 rtnc2 vdd 0 stage
 xret2 rtn2 0 ret l={lret} r={rret}
 xretc2 rtnc2 0 ret l={lretc} r={rretc}
 xfeed2 vdd f2 coil l={ld2}
