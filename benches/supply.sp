@@ -13,8 +13,10 @@ op
 let idd_on_op = -i(vsup)
 echo "idd_on_op = $&idd_on_op" >> supply.txt
 
-* vdd ramp with en low
-tran 1n 2u 0 1n
+* vdd ramp with en low, gear at a 5 ns largest step, well inside the 57 ns or longer quick-charge
+* pulse that the ramp must not fire
+option method=gear
+tran 1n 2u 0 5n
 let idd = -i(vsup)
 meas tran idd_off_tran avg idd from=1.8u to=2u
 meas tran pd_ramp_end find v(xdut.xt.pd) at=1.2u

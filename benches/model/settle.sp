@@ -3,8 +3,8 @@ Haavi model, bias line settling after a rising en with both stages on the lines
 .include cells/match.sp
 .include cells/returns.sp
 
-* KLU, faster than the default solver, with the same figures at every corner
-.option klu
+* No KLU here, unlike the compression decks: with the steering pairs' off level in the bias it
+* found no power-down operating point at ss_hot.
 
 vsup vdd 0 {vdd}
 ven enp 0 pwl(0 0 5n 0 5.1n {vlogic})

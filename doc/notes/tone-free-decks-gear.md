@@ -21,3 +21,7 @@ The clean-clone CI run of 37cdff7 then took 114.3 CPU-minutes (1195 s wall), sti
 Second fix: the model's compression and settling decks solve with KLU, which gives the same figures to the last printed digit at every corner and saves about 30 percent; its noise decks keep the default solver, because KLU stopped on their noise analysis. Each compression level is read over 1.5 ns after the 3 ns start in place of 3 ns, which moved the input P1dB by 0.04 dB at most at tt, ss_cold and ss_hot and by 0.14 dB at most at ff_hot and ff_cold in either state (the same raw files read both ways); a start shorter than 3 ns moved it by up to 0.7 dB, so the start stays. The line-settling deck went from 50 to 100 ps (table above). KLU in the DC operating-point deck found no operating point at ss at 2.5 V and 85 C, so that deck keeps the default solver.
 
 The timing between runs on this machine varies: the same deck took 22.3 CPU-seconds alone and 15.2 to 19.9 when eight copies ran at once, so a whole CI run can read some 20 percent above or below another of the same tree.
+
+Later, with the steering pairs' off level in the bias (commit 22b2bda), KLU found no power-down operating point for the model's settling deck at ss_hot in that commit's clean-clone CI run ("Timestep too small; initial timepoint" on a reference cascode). The settling deck went back to the default solver, as the macro's line-settling deck had done for the same reason. The compression decks, which start active, keep KLU.
+
+The same CI run took 119.6 CPU-minutes, with runs of the project's own beside it for part of the time. Against the run of 913aded it added the step with a tone at ss_cold (about 4 CPU-minutes) and the off-level fault's five dcop runs. The vdd ramp of the supply decks (2 us with en low) then went from the trapezoidal rule at 1 ns to gear at 5 ns, which saves about 6 of 36 CPU-seconds a run over 14 runs and moved the power-down current at ff_hot from 0.9258 to 0.9254 uA.
