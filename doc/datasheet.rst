@@ -18,7 +18,7 @@ Every figure below is marked with what produced it:
    * - model
      - The Python model (``haavi.model``), built at the same corner from block simulations of the extracted stage, bias and enable.
 
-Unless another run is named, figures come from the whole ``make signoff`` run of both configurations on commit 36af5b8 (2026-12-24, signoff/core.toml SIGNOFF PASS). signoff/haavi.toml ended SIGNOFF FAIL in that run on the model's line-settling term at ss_hot and on the one-shot fault, both mended in the testbenches of commit 1a5297b with no change to the circuit, and the model's line settling is given from the model_settle bench of that commit. The line settling, the step time and the model's line settling and input P1dB are given from the clean-clone CI run of commit 913aded, whose decks for them changed solver or step (see the note on CI's CPU budget). The full table of the clean-clone CI run is at the end of this document. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C). Min and max are over these five corners. Mismatch spreads are over ten fixed-seed samples at tt.
+Unless another run is named, figures come from the clean-clone CI run of commit 8c0a0be (2026-12-24, signoff/core.toml SIGNOFF PASS, signoff/haavi.toml SIGNOFF OPEN), except the model's line settling, which is from a run of the model_settle bench outside CI on the decks of the final commit. The full table of the clean-clone CI run is at the end of this document. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C). Min and max are over these five corners. Mismatch spreads are over ten fixed-seed samples at tt.
 
 Ports
 -----
@@ -98,11 +98,11 @@ Each stage's cascode base has a line of its own: vcas for stage 1 (and the gain 
      - 2.5
      - 2.5
    * - vcas (stage 1)
-     - 2.071
-     - 2.163
-     - 2.052
-     - 1.943
-     - 2.097
+     - 2.068
+     - 2.160
+     - 2.048
+     - 1.940
+     - 2.095
    * - vcas2 (stage 2)
      - 2.046
      - 2.161
@@ -110,11 +110,11 @@ Each stage's cascode base has a line of its own: vcas for stage 1 (and the gain 
      - 1.900
      - 2.089
    * - x - b1, stage 1
-     - 0.267
-     - 0.245
-     - 0.279
-     - 0.259
-     - 0.241
+     - 0.264
+     - 0.242
+     - 0.275
+     - 0.256
+     - 0.238
    * - x - b1, stage 2
      - 0.242
      - 0.243
@@ -122,19 +122,31 @@ Each stage's cascode base has a line of its own: vcas for stage 1 (and the gain 
      - 0.217
      - 0.233
    * - ld - b3, stage 1
-     - 0.313
-     - 0.122
-     - 0.245
-     - 0.539
-     - 0.381
+     - 0.316
+     - 0.124
+     - 0.249
+     - 0.542
+     - 0.383
    * - ld - b3, stage 2
      - 0.327
      - 0.112
      - 0.272
      - 0.570
      - 0.377
+   * - goff, active
+     - 0.717
+     - 0.802
+     - 0.652
+     - 0.638
+     - 0.792
+   * - goff, power-down
+     - 0.720
+     - 0.690
+     - 0.690
+     - 0.751
+     - 0.750
 
-In the low-gain state stage 1's x - b1 is 0.03 to 0.05 V larger, because Q3 then carries only the unsteered share. The greatest collector-base voltage of Q3 and of the steering pair is 0.570 V at ff, 85 C and 2.5 V, against a project ceiling of 0.58 V, where (M - 1) beta of the npn13G2 nears 1. In power-down the feed and the foot of both shunts are cut, an nmos joins vcas2 to vcas, and the rhigh divider holds both lines at 0.6 of vdd. The feeds of both lines are thirteen 50 uA mirror units, against a 180 uA feed for the fixed drop before, and the active current at tt rose from 10.01 to 10.49 mA.
+In the low-gain state stage 1's x - b1 is 0.03 to 0.05 V larger, because Q3 then carries only the unsteered share. The greatest collector-base voltage of Q3 and of the steering pair is 0.570 V at ff, 85 C and 2.5 V, against a project ceiling of 0.58 V, where (M - 1) beta of the npn13G2 nears 1. In power-down the feed and the foot of both shunts are cut, an nmos joins vcas2 to vcas, and the rhigh divider holds both lines at 0.6 of vdd. The feeds of both lines are thirteen 50 uA mirror units, against a 180 uA feed for the fixed drop before, and the active current at tt rose from 10.01 to 10.49 mA. goff, the off level of the steering pairs, is an npn13G2 diode on 5 uA while active and the middle of the divider's lower leg (0.3 vdd) in power-down. With the limiter's replica in the bias the active current at tt is 10.50 mA.
 
 Performance
 -----------
@@ -154,41 +166,41 @@ Performance
    * - S21 at 24 GHz (dB)
      - high
      - at least 13
-     - 18.22
+     - 18.21
      - 20.96
      - 23.98
-     - 19.84 to 22.27
+     - 19.70 to 22.67
      - extracted
    * - S21 at 24 GHz (dB)
      - low
      -
-     - 7.28
-     - 9.96
-     - 12.49
+     - 7.36
+     - 10.09
+     - 12.56
      -
      - extracted
    * - S21 step, high less low (dB)
      - both
      - 8 to 14
-     - 9.64
-     - 11.00
-     - 11.90
-     - 10.09 to 12.32
+     - 9.48
+     - 10.87
+     - 11.83
+     - 10.73 to 11.92
      - extracted
    * - S11, 23 to 25 GHz, greatest (dB)
      - high
      - at most -9 (-12 project)
-     - -25.93
-     - -24.98
+     - -26.09
+     - -24.96
      - -15.39
      -
      - extracted
    * - S11, 23 to 25 GHz, greatest (dB)
      - low
      - at most -9
-     - -21.69
-     - -20.99
-     - -13.83
+     - -21.89
+     - -21.34
+     - -14.01
      -
      - extracted
    * - S22, 23 to 25 GHz, greatest (dB)
@@ -196,15 +208,15 @@ Performance
      - at most -10
      - -13.63
      - -12.18
-     - -10.83
+     - -10.82
      -
      - extracted
    * - S22, 23 to 25 GHz, greatest (dB)
      - low
      - at most -10
-     - -13.62
-     - -12.20
-     - -10.80
+     - -13.59
+     - -12.17
+     - -10.78
      -
      - extracted
    * - Noise figure at 24 GHz (dB)
@@ -212,31 +224,31 @@ Performance
      - at most 6.0
      - 2.88
      - 4.04
-     - 5.24
+     - 5.25
      -
      - extracted
    * - Noise figure at 24 GHz (dB)
      - low
      - at most 8.0
-     - 8.03
-     - 9.51
-     - 10.80
+     - 8.00
+     - 9.43
+     - 10.74
      -
      - extracted, missed
    * - Rollett K, 1 to 60 GHz, least
      - high
      - above 1
      - 5.11
-     - 6.57
+     - 6.58
      - 8.40
      -
      - extracted
    * - Rollett K, 1 to 60 GHz, least
      - low
      - above 1
-     - 9.55
-     - 12.17
-     - 15.09
+     - 9.50
+     - 12.04
+     - 14.97
      -
      - extracted
    * - abs(delta), 1 to 60 GHz, greatest
@@ -250,7 +262,7 @@ Performance
    * - abs(delta), 1 to 60 GHz, greatest
      - low
      - below 1
-     - 0.916
+     - 0.915
      - 0.930
      - 0.945
      -
@@ -259,8 +271,8 @@ Performance
      - both
      - above 1
      - 1.332
-     - 1.424
-     - 1.521
+     - 1.425
+     - 1.522
      -
      - extracted
    * - 1 dB band (GHz)
@@ -274,23 +286,23 @@ Performance
    * - 1 dB band (GHz)
      - low
      -
-     - 18.63 to 27.26 (ss_hot)
-     - 18.42 to 28.92
-     - 17.24 to 30.72 (ff_cold)
+     - 18.65 to 27.29 (ss_hot)
+     - 18.42 to 28.97
+     - 17.23 to 30.77 (ff_cold)
      -
      - model
    * - Input P1dB at 24 GHz (dBm)
      - high
      - at least -20 (stretch)
-     - -23.89
+     - -23.90
      - -20.03
-     - -14.19
+     - -14.29
      -
      - model
    * - Input P1dB at 24 GHz (dBm)
      - high
      - at least -20 at ss_cold (project)
-     - -23.88 (ss_cold)
+     - -23.89 (ss_cold)
      -
      -
      -
@@ -298,15 +310,15 @@ Performance
    * - Input P1dB at 24 GHz (dBm)
      - low
      - at least -15
-     - -16.81
-     - -13.40
-     - -8.22
+     - -16.84
+     - -13.41
+     - -8.21
      -
      - model, missed
    * - Input P1dB at 24 GHz (dBm)
      - low
      - at least -15 at ss_cold (project)
-     - -16.75 (ss_cold)
+     - -16.79 (ss_cold)
      -
      -
      -
@@ -316,7 +328,7 @@ Performance
      - at least 0.2 (project)
      - 0.217
      - 0.242
-     - 0.243
+     - 0.242
      -
      - extracted
    * - Collector-base voltage of Q3 and the steering pair at 2.5 V and 85 C, greatest (V)
@@ -331,9 +343,9 @@ Performance
      - high
      - at most 12 at tt
      -
-     - 10.49
+     - 10.50
      -
-     - 9.67 to 11.49
+     - 9.75 to 11.80
      - extracted
    * - Active supply current (mA)
      - low
@@ -348,15 +360,15 @@ Performance
      - at most 2 at ff_hot
      -
      -
-     - 0.962
+     - 0.925
      -
      - extracted
    * - Wake-up (ns)
      - high
      - at most 200
-     - 42.6
-     - 53.6
-     - 72.1
+     - 44.0
+     - 55.0
+     - 73.5
      -
      - extracted
    * - Wake-up (ns)
@@ -364,23 +376,55 @@ Performance
      - at most 200 at ss_hot
      -
      -
-     - 73.1
+     - 74.8
      -
      - extracted
    * - Bias lines within 1 mV after en (ns)
      - high
      - at most 200
-     - 72.8
-     - 94.6
-     - 112.0
-     - 93.8 to 96.5
+     - 73.3
+     - 95.6
+     - 113.0
+     - 93.6 to 96.8
+     - extracted
+   * - Step with a -40 dBm tone, output within 1 dB after gstep (ns)
+     - both
+     - at most 100 at ss_hot and ss_cold (project)
+     - 53.8 (ss_cold)
+     -
+     - 55.6 (ss_hot)
+     -
+     - extracted
+   * - vcas movement on a gstep edge, each way (mV)
+     - both
+     - at most 20 (project)
+     - 9.4
+     - 12.8
+     - 14.5
+     -
+     - extracted
+   * - Reverse Vbe of a steering pair that is off, greatest (V)
+     - every state
+     - at most 0.8 (project)
+     - 0.416
+     - 0.507
+     - 0.605 (2.5 V, 85 C)
+     -
+     - extracted
+   * - Reverse Vbe of a steering pair that is off, least (V)
+     - every state
+     - at least 0 (project)
+     - 0.201
+     - 0.404
+     - 0.550 (2.5 V, 85 C)
+     -
      - extracted
    * - Step time, lines within 1 mV after gstep (ns)
      - both
      - at most 100
-     - 24.1
-     - 29.9
-     - 35.1
+     - 52.5
+     - 59.9
+     - 65.9
      -
      - extracted
    * - Greatest npn13G2 Vce at 2.5 V and 85 C (V)
@@ -403,7 +447,7 @@ Performance
      -
      - reported
      -
-     - 64,659
+     - 65,949
      -
      -
      - layout
@@ -415,7 +459,13 @@ The stretch rows are a noise figure of at most 5 dB at tt, met on the extracted 
 Gain step
 ---------
 
-gstep is translated by a latch that draws no static current: the enable's supply current changes by at most 1.6 nA with gstep while active and by at most 0.14 nA in power-down (enable bench, extracted). From a gstep edge, gf and gs cross their midpoints within 3.3 to 7.8 ns over the corners (enable bench, extracted). The step time is taken from the gstep edge until stage 1's b1 and b2, vb1, vb2 and vcas all stay within 1 mV of their new values, on a tone-free deck (gear integration at a 100 ps largest step). It is 35.1 ns at ss_hot and 24.1 ns at ff_cold with gstep rising, and at most 16.5 ns with gstep falling (extracted). Rising is the slower edge, because gs charges the 0.6 pF steering bypass from vcas, and stage 1's b1 is the last node to settle. With a -40 dBm tone at ss_hot the output is within 1 dB of its new amplitude 23.3 ns after gstep rises and 3.9 ns after it falls (extracted), and the gain steps from 17.95 to 8.36 dB.
+gstep is translated by a latch that draws no static current (enable bench, extracted). In the low-gain state gs is switched from vcas through a limiter, a pmos mirrored from a replica on one mirror unit in the bias, so the 0.6 pF steering bypass ramps at about 30 uA and vcas moves by no more than its line's output resistance allows. In the high-gain state and in power-down gs falls into goff, a node one junction above vss while active, which also holds stage 2's steering pair off. Every steering pair that is off is reverse biased by 0.20 to 0.58 V at the corners and 0.48 to 0.60 V at 2.5 V and 85 C, and never forward.
+
+From a gstep rise, gs crosses its midpoint within 14.0 to 16.0 ns over the corners (enable bench, extracted). The step time is taken from the gstep edge until stage 1's b1 and b2, vb1, vb2 and vcas all stay within 1 mV of their new values, on a tone-free deck (gear integration at a 100 ps largest step). It is 52.5 ns at ff_cold to 65.9 ns at ss_hot with gstep rising, and 14.2 to 21.5 ns with gstep falling. Rising is the slower edge, because the limiter takes about 40 ns to ramp the bypass. vcas moves by at most 14.45 mV on a rise (ff_hot) and 10.72 mV on a fall (ff_cold). With a -40 dBm tone the output is within 1 dB of its new amplitude 53.8 ns (ss_cold) and 55.6 ns (ss_hot) after gstep rises and within 5.3 ns after it falls, and the gain steps from 17.94 to 8.52 dB at ss_hot.
+
+.. image:: plots/step.png
+
+The plot (``make plots``, extracted macro) shows the 24 GHz gain through both edges at ss_cold and ss_hot.
 
 S-parameters and stability
 --------------------------
@@ -438,13 +488,13 @@ The noise figure is taken from .noise on the extracted macro with the 50 ohm sou
 Power-down and wake-up
 ----------------------
 
-In power-down (en low) the reference is opened, every mirror node is clamped, the feed and the foot of both cascode shunts are cut, and a 6.5 MOhm rhigh divider holds both cascode lines at 0.6 of vdd, so that no npn13G2 sees more than 1.5 V. The supply current counts the reference source. It is 0.962 uA at ff_hot, 2.5 V and 85 C, with gstep low or high, against a limit of 2 uA.
+In power-down (en low) the reference is opened, every mirror node is clamped, the feed and the foot of both cascode shunts are cut, and a 6.5 MOhm rhigh divider holds both cascode lines at 0.6 of vdd, so that no npn13G2 sees more than 1.5 V. The middle of the divider's lower leg holds the steering pairs' off level at 0.3 vdd. The supply current counts the reference source. It is 0.925 uA at ff_hot, 2.5 V and 85 C (0.926 uA with gstep high), against a limit of 2 uA. The off level adds nothing, because it shares the divider's current.
 
-On a rising en the clamps are released within 1.58 ns (enable bench, extracted), and a one-shot quick-charge pulse (57.4 to 95.8 ns over the corners) shorts the bias filter resistors so that the bias lines are charged before the pulse ends. The wake-up time is measured from en rising until the output of a -40 dBm tone stays within 1 dB of its settled amplitude. It is 53.6 ns at tt and 72.1 ns at the slowest corner (ss_hot). After off gaps of 20, 70 and 150 ns the one-shot has reset, and the wake at ss_hot is 55.0, 66.6 and 70.9 ns. With gstep held high through power-down and the wake, the macro comes up in the low-gain state within 73.1 ns at ss_hot. The tone decks run at a 5 ps largest step, which against 4 ps moved the wake by 0.13 ns at most.
+On a rising en the clamps are released within 1.59 ns (enable bench, extracted), and a one-shot quick-charge pulse (57.4 to 95.8 ns over the corners) shorts the bias filter resistors so that the bias lines are charged before the pulse ends. The wake-up time is measured from en rising until the output of a -40 dBm tone stays within 1 dB of its settled amplitude. It is 55.0 ns at tt and 73.5 ns at the slowest corner (ss_hot). After off gaps of 20, 70 and 150 ns the one-shot has reset, and the wake at ss_hot is 56.1, 67.9 and 72.3 ns. With gstep held high through power-down and the wake, the macro comes up in the low-gain state within 74.8 ns at ss_hot. The tone decks run at a 5 ps largest step, which against 4 ps moved the wake by 0.13 ns at most.
 
 .. image:: plots/wake.png
 
-The plot (``make plots``, extracted macro) shows the output envelope against its settled value at tt and at ss_hot. The model's first-order wake term, the pulse plus the decay of each line's error to 1 mV with its own fitted time constant, gives 95.9 ns at tt against 94.6 ns from the line-settling bench, and 112.4 against 112.0 ns at ss_hot (clean-clone CI run of commit 913aded).
+The plot (``make plots``, extracted macro) shows the output envelope against its settled value at tt and at ss_hot. The model's first-order wake term, the pulse plus the decay of each line's error to 1 mV with its own fitted time constant, gives 95.9 ns at tt against 95.6 ns from the line-settling bench, and 113.5 against 113.0 ns at ss_hot (model_settle bench on the decks of the final commit, and the clean-clone CI run of 8c0a0be).
 
 Compression
 -----------
@@ -502,7 +552,7 @@ Layout
 
 .. image:: top.png
 
-The macro (``make gds``, picture by ``make png``) is 192.5 by 335.9 um, 64,659 um2. Both stages are one 72.0 by 95.6 um cell placed twice in one orientation at the top, with the input at the left and the output through Cout at the right. The bias block (141.2 by 165.5 um) sits below a channel that carries vb1, vb2, vcas, vcas2, vss, vdd, gs and gf to the stages, and the enable block (86.2 by 28.0 um) below the bias, far from the RF path, with its one-shot at its right end. In each stage a ptap1 stands in every gap between the npn13G2 columns, so that every point of each emitter is within 7.2 um of a tap. Every drawn cell is clean in the kit's DRC deck and matched in LVS in signoff/core.toml, whose LEF check passes on the top cell. The kit's antenna deck finds no violation on the top cell (``make antenna``).
+The macro (``make gds``, picture by ``make png``) is 192.5 by 342.6 um, 65,949 um2. Both stages are one 72.0 by 95.6 um cell placed twice in one orientation at the top, with the input at the left and the output through Cout at the right. The bias block (141.2 by 166.5 um) sits below a channel that carries vb1, vb2, vcas, vcas2, vss, vdd, gs, gf and goff to the stages, and the enable block (95.2 by 28.0 um) below the bias, far from the RF path, with its one-shot at its right end. In each stage a ptap1 stands in every gap between the npn13G2 columns, so that every point of each emitter is within 7.2 um of a tap. Every drawn cell is clean in the kit's DRC deck and matched in LVS in signoff/core.toml, whose LEF check passes on the top cell. The kit's antenna deck finds no violation on the top cell (``make antenna``).
 
 The density of each layer over the cell's box is given below (``make density``, the kit's density deck with the area of each layer computed over the box). It is left to the chip's fill, because every global minimum of the deck is missed on a cell this small, and the deck's 800 um window rules cannot be judged on it. The maxima and the slit rules are met.
 
@@ -541,11 +591,11 @@ The LEF abstract (``make lef``, build/lef/top.lef, macro top, class BLOCK) gives
      - Metal
      - Connects to
    * - in
-     - left edge, y 270.3 to 274.3 um
+     - left edge, y 277.0 to 281.0 um
      - TopMetal1
      - the input coil from rfin
    * - out
-     - right edge, y 263.3 to 281.3 um
+     - right edge, y 270.0 to 288.0 um
      - TopMetal2
      - the 50 ohm output
    * - ld1, ld2
@@ -557,7 +607,7 @@ The LEF abstract (``make lef``, build/lef/top.lef, macro top, class BLOCK) gives
      - Metal5
      - ground
    * - rtn1, rtn2
-     - pads of 7.1 by 8 um from x 34.7 and 116.7 um, y 240.3 um
+     - pads of 7.1 by 8 um from x 34.7 and 116.7 um, y 247.0 um
      - TopMetal2
      - ground, from the chip's TopMetal2 ground plane above them
    * - en, gstep, iref
@@ -574,7 +624,7 @@ The emitter returns rtn1 and rtn2 do not reach the edge. Each stage's emitter st
 Model
 -----
 
-The model (``haavi.model``) cascades Lg, the wiring of the top cell on in, both stages as two-ports, the load coils with the wiring on ld1 and ld2, Cout and the wiring on out. It combines the stage noise two-ports by Friis over available gains, applies a cubic compression term to each stage's own input amplitude, and adds a first-order settling term for the bias lines. Four command benches run it at every corner: model (S21 and compression, high-gain state), model_noise (noise), model_settle (line settling) and model_low (S21, noise and compression in the low-gain state). Its S21 at 24 GHz agrees with the extracted macro within 0.010 dB in the high-gain state and 0.008 dB in the low-gain state (rows model_s21 and model_low_s21, at most 0.5 dB). In both states each stage's cubic is taken in place in the two-stage chain, because stage 2 compresses earlier behind stage 1 than behind a linear source of the same impedance. The high-gain cubics are fitted on the points within 1.5 dB of each stage's small-signal gain, and the low-gain cubics within 1 dB.
+The model (``haavi.model``) cascades Lg, the wiring of the top cell on in, both stages as two-ports, the load coils with the wiring on ld1 and ld2, Cout and the wiring on out. It combines the stage noise two-ports by Friis over available gains, applies a cubic compression term to each stage's own input amplitude, and adds a first-order settling term for the bias lines. Four command benches run it at every corner: model (S21 and compression, high-gain state), model_noise (noise), model_settle (line settling) and model_low (S21, noise and compression in the low-gain state). Its S21 at 24 GHz agrees with the extracted macro within 0.010 dB in the high-gain state and 0.009 dB in the low-gain state (rows model_s21 and model_low_s21, at most 0.5 dB). In both states each stage's cubic is taken in place in the two-stage chain, because stage 2 compresses earlier behind stage 1 than behind a linear source of the same impedance. The high-gain cubics are fitted on the points within 1.5 dB of each stage's small-signal gain, and the low-gain cubics within 1 dB.
 
 The model's figures before the gain step, with the extracted macro's beside them, are in the design review.
 

@@ -671,6 +671,38 @@ The clean-clone ``.ci/run`` of commit 1f8f1fe ended with exit 0 in 1565 s wall a
 
 The step time fell because vcas now comes from a shunt of a few hundred ohms in place of the 2.1 kohm feed, so gs no longer pulls it down while it charges the steering bypass. The high-gain model's P1dB fell by 1.7 to 1.9 dB because it now sees stage 1 ahead of stage 2, not because the macro compresses earlier: the measured P1dB at tt is -19.95 dBm against -20.00 dBm on the extracted core before the whole macro was drawn.
 
+A clean gain step
+-----------------
+
+gs is still switched from vcas, but through a limiter. A pmos of ten 10 um by 0.5 um fingers in the enable takes its gate glim from a replica in the bias, a 40 um by 0.5 um pmos diode from vcas on one 10 uA mirror unit, so gs ramps the steering bypass at about 30 uA. The 16 um switch behind it takes its gate from gf through 52 kohm of rhigh. gs falls through xmsn into one off-level node, goff, which is also stage 2's gs. goff is an npn13G2 diode of one emitter on 5 uA from a tenth of a pmos mirror unit. In power-down the diode's foot opens and the middle of the power-down divider's lower leg holds goff at 0.3 vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 40 26
+
+   * - Case
+     - Failing case
+     - Fix
+     - Row or run
+   * - H3
+     - The step pulled vcas down 150 mV for about 30 ns and lagged by 20 to 40 ns.
+     - The limiter carries about 30 uA, not the plan's 45 uA, because vcas comes from a shunt of two junctions whose output resistance is 250 to 420 ohm. At 45 uA it moved 16 to 19.5 mV on the schematic. The gate resistor spreads the gf edge, whose coupling through the switch was most of the remaining movement (see the note on the steering switch limit). vcas moves 9.35 to 14.45 mV on a rise and 5.26 to 10.72 mV on a fall. The step is now one ramp of about 40 ns and no longer lags, but it is slower: the lines settle 52.5 to 65.9 ns after a gstep rise (24.1 to 35.1 ns before), and a tone is within 1 dB 53.8 ns (ss_cold) and 55.6 ns (ss_hot) after it. The goal of 20 ns is not reached.
+     - rows vcas_step (14.45 mV at ff_hot, at most 20), step_time (65.93 ns at ss_hot, at most 100) and step_tone at ss_hot and ss_cold
+   * - H4
+     - Steering pairs reverse biased by up to 1.34 V.
+     - Both pairs that are off sit on goff. Their reverse bias is 0.20 to 0.58 V at the corners and 0.48 to 0.60 V at 2.5 V and 85 C, in every state, and never forward. The least, 0.201 V, is stage 1's pair in power-down at ss_cold.
+     - rows steering_reverse, steering_reverse_hot, steering_reverse_least and steering_reverse_least_hot, fault off_level_to_vss
+   * - H7
+     - A separate source for gs would move the step out of its window.
+     - gs is switched from vcas through the limiter and the switch, so the steered share carries only their drop of the pair's base current. Both sit near weak inversion and together drop about as much as the old 4 um switch, so b4 - b3 in the low-gain state is within 1.5 mV of the old circuit's at every corner (schematic).
+     - rows s21_step (9.48 to 11.83 dB over the corners, 8 to 14) and s21_step_mismatch
+   * - H9
+     - No node held an off level in power-down.
+     - goff is the middle of the power-down divider's lower leg (two rhigh halves of 1.95 Mohm). The plan's tap of its own (4 Mohm) took the power-down current to 1.55 uA at ff_hot on the schematic, because rhigh at bcs and 85 C is well under its nominal value. Sharing the divider adds no current (see the note on the off-level tap).
+     - rows idd_off and idd_off_low (0.925 and 0.926 uA at ff_hot, at most 2)
+
+Drawn, the enable is 95.2 by 28.0 um (86.2 by 28.0 before), the bias 141.2 by 166.5 um and the top cell 192.5 by 342.6 um (65,949 um2). The enable's glim and goff rise straight into the bias, and goff runs on a channel track of the core to stage 2's gs. Every cell is clean in DRC and matched in LVS. The figures above are from the clean-clone CI run of commit 8c0a0be, except the step time of the plan's 45 uA limiter and the offsets against the old switch, which are schematic runs outside CI.
+
 Planted faults
 --------------
 
@@ -706,6 +738,10 @@ Planted faults
      - circuit and layout
      - Stage 1's gs is tied to vss in the top cell's schematic and layout in place of the enable's gs, so stage 1's steering pair stays off and only the switched feedback steps the gain.
      - s21_step (2.95 to 5.63 dB over the corners against at least 8 dB)
+   * - off_level_to_vss
+     - circuit and layout
+     - The enable's gs pull-down returns to vss in place of goff in the enable's schematic and layout alike, so LVS still matches. Stage 1's steering pair then sits with its bases at vss in the high-gain state.
+     - steering_reverse (1.223 and 1.250 V at tt and ss_cold, run outside CI on the patched copy of 22b2bda)
    * - reference_emitter
      - layout
      - The line 2 reference unit is drawn with two emitters against one in the schematic. The wider unit moves the rest of its row, whose vb2s drop then meets the f2 riser, so LVS fails on that short before it compares the emitters.

@@ -31,9 +31,9 @@ xretc2 rtnc2 0 ret l={lretc} r={rretc}
 
 .control
 set num_threads=1
-* gear and a 50 ps largest step, as in the line-settling bench of the macro
+* gear and a 100 ps largest step, as in the line-settling bench of the macro
 option method=gear
-tran 10p 350n 0 50p
+tran 10p 350n 0 100p
 write settle.raw
 .endc
 .end

@@ -1,6 +1,6 @@
 # Haavi
 
-Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar and short-range radio. Two identical npn13G2 fT-doubler cascode stages carry the gain. A beta-helper mirror biases both stages from a 20 uA reference, and an enable block on sg13_hv devices powers the macro down to below a microamp and wakes it within 73 ns of a rising enable. A gstep pin selects a low-gain state about 10 dB below the default high-gain state, for strong signals. Every block is a hand-written ngspice netlist at transistor level on the PDK's devices, and the whole macro is drawn, extracted and signed off on its extracted netlist.
+Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar and short-range radio. Two identical npn13G2 fT-doubler cascode stages carry the gain. A beta-helper mirror biases both stages from a 20 uA reference, and an enable block on sg13_hv devices powers the macro down to below a microamp and wakes it within 74 ns of a rising enable. A gstep pin selects a low-gain state about 10 dB below the default high-gain state, for strong signals. Every block is a hand-written ngspice netlist at transistor level on the PDK's devices, and the whole macro is drawn, extracted and signed off on its extracted netlist.
 
 ```
                      vdd                  vdd
@@ -18,7 +18,7 @@ Haavi is a 24 GHz receive low-noise amplifier hard macro on IHP SG13G2 for radar
 
 Each stage is an fT doubler: Q1 takes the input on its base and, as an emitter follower, drives Q2's base through a cap_cmim, and both collectors join under the cascode Q3. An rppd and cap_cmim shunt feedback from the cascode collector to Q1's base sets the real part of the input, and the external Lg with the series input cap_cmim brings it to 50 ohm. The coils (Q of 12 at 24 GHz, Lg 0.49 nH, Ld1 0.40 nH, Ld2 0.60 nH, set once in cells/match.sp) and the return straps are lumped models outside the drawn macro. An RC snubber on each stage output keeps K above 1 up to 60 GHz and, with a 0.5 pF Cout, brings the output toward 50 ohm.
 
-The gain step is taken in stage 1. A steering pair of two npn13G2 (twice Q3's emitters) sits beside Q3 on the cascode emitter node, with its collectors on vdd and its bypassed base fed from gs. With gs at vcas the pair takes 55 to 65 percent of the signal current to the supply, and a second shunt feedback branch, switched on by an hv pmos on the vdd side (gf low), holds the stage's input resistance where the fixed Lg matches it. Stage 2 is the same cell with gs on vss and gf on vdd, so it stays in the high-gain state.
+The gain step is taken in stage 1. A steering pair of two npn13G2 (twice Q3's emitters) sits beside Q3 on the cascode emitter node, with its collectors on vdd and its bypassed base fed from gs. With gs at vcas the pair takes 55 to 65 percent of the signal current to the supply, and a second shunt feedback branch, switched on by an hv pmos on the vdd side (gf low), holds the stage's input resistance where the fixed Lg matches it. gs rises from vcas through a limiter of about 30 uA, mirrored from a replica in the bias, so the bypass ramps in about 40 ns and vcas moves by at most 14.5 mV. In the high-gain state gs falls into goff, an off level one junction above vss held by an npn13G2 diode, which keeps the pair 0.2 to 0.6 V reverse biased, and in power-down the middle of the cascode divider's lower leg holds goff at 0.3 vdd. Stage 2 is the same cell with gs on goff and gf on vdd, so it stays in the high-gain state.
 
 The bias mirrors the 20 uA reference, through hv nmos and pmos mirrors, into one reference unit per line: an npn13G2 of one emitter against the twenty emitters that the two stages hang on the line, with its own cascode. A loop helper closes the beta-helper loop through a twin of the stage base feeds. An identical line driver, whose base is filtered by a 34 ns RC, drives the line, so the filter carries no stage base current.
 
@@ -40,41 +40,43 @@ The enable block translates en to the vdd domain with a current-limited hv nmos 
 
 ## Results
 
-Every figure is from the whole `make signoff` run on commit 36af5b8 (2026-12-24), in which signoff/core.toml ended SIGNOFF PASS. signoff/haavi.toml ended SIGNOFF FAIL in that run on two items that were then mended without a change to the circuit: the model's line-settling term read 307 ns at ss_hot, and the one-shot fault crashed the line-settling deck at ss_hot (see the notes on the model's settling window and on the settling deck's solver). The line settling, the step time and the model's line settling and input P1dB are from the clean-clone CI run of commit 913aded, whose decks for them changed solver or step (see the note on CI's CPU budget). Every macro deck simulates the flat extracted top cell (both stages, the bias and the enable as drawn), and the stage, bias and enable benches the extracted block alone. The corner columns are the high-gain state (gstep low), and the last column gives the low-gain state's figure at its worst corner with the project's limit for that state. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the rows at 2.5 V and 85 C run every process there. The datasheet (doc/datasheet.rst) gives every figure with its mark and the design review what moved with the cascode lines.
+Every figure is from the clean-clone CI run of commit 8c0a0be (2026-12-24), in which signoff/core.toml ended SIGNOFF PASS and signoff/haavi.toml SIGNOFF OPEN, except the model's line settling, which is from a run of the model_settle bench on the same decks and circuit outside CI (see the CI paragraph below). Every macro deck simulates the flat extracted top cell (both stages, the bias and the enable as drawn), and the stage, bias and enable benches the extracted block alone. The corner columns are the high-gain state (gstep low), and the last column gives the low-gain state's figure at its worst corner with the project's limit for that state. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the rows at 2.5 V and 85 C run every process there. The datasheet (doc/datasheet.rst) gives every figure with its mark and the design review what moved with the cascode lines.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Low-gain state, worst (limit) |
 |---|---|---|---|---|---|---|---|
-| S21 at 24 GHz (dB) | >= 13 | 20.96 | 23.04 | 18.22 | 18.98 | 23.98 | step 9.64 to 11.90 below the high-gain S21 (8 to 14) |
-| S11, 23 to 25 GHz (dB) | <= -9, project -12 | -24.98 | -25.93 | -15.39 | -22.58 | -20.14 | -13.83 at ss_hot (<= -9) |
-| S22, 23 to 25 GHz (dB) | project, <= -10 | -12.18 | -11.96 | -10.83 | -12.52 | -13.63 | -10.80 at ss_hot (<= -10) |
-| Rollett K, 1 to 60 GHz, least | > 1 | 6.57 | 5.84 | 8.40 | 7.45 | 5.11 | 9.55 at ff_cold (> 1) |
+| S21 at 24 GHz (dB) | >= 13 | 20.96 | 23.04 | 18.21 | 18.98 | 23.98 | step 9.48 to 11.83 below the high-gain S21 (8 to 14) |
+| S11, 23 to 25 GHz (dB) | <= -9, project -12 | -24.96 | -26.09 | -15.39 | -22.55 | -20.16 | -14.01 at ss_hot (<= -9) |
+| S22, 23 to 25 GHz (dB) | project, <= -10 | -12.18 | -11.96 | -10.83 | -12.52 | -13.63 | -10.78 at ss_hot (<= -10) |
+| Rollett K, 1 to 60 GHz, least | > 1 | 6.58 | 5.84 | 8.40 | 7.45 | 5.11 | 9.50 at ff_cold (> 1) |
 | abs(delta), 1 to 60 GHz, greatest | < 1 | 0.937 | 0.930 | 0.930 | 0.945 | 0.946 | 0.945 at ff_cold (< 1) |
-| K of each stage two-port, least | > 1 | 1.424 | 1.383 | 1.521 | 1.477 | 1.332 | 1.332 at ff_cold (> 1) |
-| NF at 24 GHz (dB) | <= 6.0 | 4.04 | 3.51 | 5.24 | 4.50 | 2.88 | 10.80 at ff_hot (<= 8, missed) |
-| Settled transient gain after wake (dB) | >= 13 | 20.83 | 22.83 | 17.94 | 18.89 | 23.89 | |
-| Wake-up from a settled off state (ns) | <= 200 | 53.6 | 57.5 | 72.1 | 52.6 | 42.6 | 73.1 at ss_hot (<= 200) |
-| Wake-up after a 20, 70, 150 ns off gap (ns) | <= 200 | | | 55.0, 66.6, 70.9 | | | |
-| Lines within 1 mV after en rising (ns) | <= 200 | 94.6 | 109.7 | 112.0 | 85.3 | 72.8 | |
-| Step time, gstep edge to lines within 1 mV (ns) | project, <= 100 | 29.9 | 31.5 | 35.1 | 29.1 | 24.1 | 35.1 at ss_hot |
-| Step with a -40 dBm tone, output within 1 dB (ns) | project, <= 100 | | | 23.3 | | | |
+| K of each stage two-port, least | > 1 | 1.425 | 1.384 | 1.522 | 1.478 | 1.332 | 1.332 at ff_cold (> 1) |
+| NF at 24 GHz (dB) | <= 6.0 | 4.04 | 3.51 | 5.25 | 4.51 | 2.88 | 10.74 at ff_hot (<= 8, missed) |
+| Settled transient gain after wake (dB) | >= 13 | 20.82 | 22.83 | 17.93 | 18.88 | 23.89 | |
+| Wake-up from a settled off state (ns) | <= 200 | 55.0 | 59.1 | 73.5 | 53.8 | 44.0 | 74.8 at ss_hot (<= 200) |
+| Wake-up after a 20, 70, 150 ns off gap (ns) | <= 200 | | | 56.1, 67.9, 72.3 | | | |
+| Lines within 1 mV after en rising (ns) | <= 200 | 95.6 | 110.2 | 113.0 | 86.3 | 73.3 | |
+| Step time, gstep edge to lines within 1 mV (ns) | project, <= 100 | 59.9 | 65.6 | 65.9 | 53.9 | 52.5 | 65.9 at ss_hot |
+| Step with a -40 dBm tone, output within 1 dB (ns) | project, <= 100 | | 53.8 | 55.6 | | | |
+| vcas movement on a gstep edge (mV) | project, <= 20 | 12.8 | 9.4 | 12.8 | 14.5 | 11.7 | |
 | Bias loop phase margin, normal and quick-charge (deg) | >= 45 | 56.7 | 57.1 | 59.5 | 56.6 | 54.4 | |
 | Greatest npn13G2 Vce, 2.5 V, 85 C (V) | <= 1.5 | 1.407 | 1.361 | 1.361 | 1.436 | 1.436 | 1.436 (<= 1.5) |
 | Least reference cascode Vce (V) | >= 0.3 | 0.70 | 1.07 | 0.80 | 0.33 | 0.68 | |
-| Q1 headroom x - b1, both stages, both states, least (V) | project, >= 0.2 | 0.242 | 0.243 | 0.242 | 0.217 | 0.233 | |
+| Q1 headroom x - b1, both stages, both states, least (V) | project, >= 0.2 | 0.242 | 0.242 | 0.242 | 0.217 | 0.233 | |
 | Greatest collector-base voltage of Q3 and the steering pair, 2.5 V, 85 C (V) | project, <= 0.58 | 0.512 | 0.455 | 0.455 | 0.570 | 0.570 | |
-| Enable rising to clamps released (ns) | <= 2 | 1.09 | 1.25 | 1.58 | 0.99 | 0.76 | gstep edge to gf and gs: 7.78 at ss_hot (<= 20) |
-| Power-down supply current (uA) | <= 2 at ff_hot | | | | 0.962 | | 0.962 with gstep high (<= 2) |
-| Active supply current (mA) | <= 12 at tt | 10.49 | | | | | 10.51 (<= 12) |
-| Core S21 alone, ideal reference (dB) | >= 13 | 21.01 | 23.09 | 18.31 | 19.03 | 24.02 | |
-| Model S21 at 24 GHz, against the extracted macro (dB) | <= 0.5 | 0.009 | 0.011 | 0.010 | 0.008 | 0.008 | 0.008 at ss_cold (<= 0.5) |
-| Model NF at 24 GHz (dB) | project, <= 6.0 | 4.038 | 3.505 | 5.242 | 4.503 | 2.881 | |
-| Model line settling (ns) | project, <= 200 | 95.9 | 111.6 | 112.4 | 85.6 | 74.1 | |
-| Model input P1dB at 24 GHz (dBm) | stretch, >= -20 | -20.03 | -23.89 | -21.92 | -14.19 | -18.83 | -16.81 at ss_cold (>= -15, missed) |
-| Measured input P1dB at 24 GHz (dBm) | project, >= -20 at ss_cold | | -23.88 | | | | -16.75 at ss_cold (>= -15, missed) |
+| Reverse Vbe of the steering pairs that are off, greatest and least (V) | project, <= 0.8 and >= 0 | 0.507, 0.404 | 0.449, 0.201 | 0.579, 0.492 | 0.567, 0.482 | 0.416, 0.269 | 0.605, 0.482 at 2.5 V and 85 C |
+| Enable rising to clamps released (ns) | <= 2 | 1.10 | 1.26 | 1.59 | 1.00 | 0.77 | gstep edge to gf and gs: 16.0 at ss_hot (<= 20) |
+| Power-down supply current (uA) | <= 2 at ff_hot | | | | 0.925 | | 0.926 with gstep high (<= 2) |
+| Active supply current (mA) | <= 12 at tt | 10.50 | | | | | 10.51 (<= 12) |
+| Core S21 alone, ideal reference (dB) | >= 13 | 21.01 | 23.09 | 18.30 | 19.03 | 24.02 | |
+| Model S21 at 24 GHz, against the extracted macro (dB) | <= 0.5 | 0.009 | 0.010 | 0.009 | 0.008 | 0.008 | 0.009 at ss_cold (<= 0.5) |
+| Model NF at 24 GHz (dB) | project, <= 6.0 | 4.042 | 3.509 | 5.248 | 4.506 | 2.882 | |
+| Model line settling (ns) | project, <= 200 | 95.9 | 109.5 | 113.5 | 86.6 | 73.6 | |
+| Model input P1dB at 24 GHz (dBm) | stretch, >= -20 | -20.03 | -23.90 | -21.93 | -14.29 | -18.81 | -16.84 at ss_cold (>= -15, missed) |
+| Measured input P1dB at 24 GHz (dBm) | project, >= -20 at ss_cold | | -23.89 | | | | -16.79 at ss_cold (>= -15, missed) |
 
-Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes, the tone step and the wake with gstep high run at ss_hot alone, the slowest corner, and the measured compression rows at ss_cold alone, the corner that sets both states' compression. The rows marked project, the gap, line-settling, reference-cascode and enable rows and every low-gain row are rows of the project's own configurations, and the enable rows are taken on the extracted enable in signoff/core.toml. Over ten mismatch samples at tt, S21 spans 19.84 to 22.27 dB, the active current 9.67 to 11.49 mA, the line settling 93.8 to 96.5 ns and the S21 step 10.09 to 12.32 dB. The stretch noise figure of 5 dB at tt is met (4.04 dB).
+Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes and the wake with gstep high run at ss_hot alone, the slowest corner, the tone step at ss_hot and ss_cold, and the measured compression rows at ss_cold alone, the corner that sets both states' compression. The rows marked project, the gap, line-settling, reference-cascode and enable rows and every low-gain row are rows of the project's own configurations, and the enable rows are taken on the extracted enable in signoff/core.toml. Over ten mismatch samples at tt, S21 spans 19.71 to 22.67 dB, the active current 9.75 to 11.80 mA, the line settling 93.6 to 96.8 ns and the S21 step 10.73 to 11.92 dB. The stretch noise figure of 5 dB at tt is met (4.04 dB).
 
-The compression of both states at the three corners that set it, measured on the extracted macro (`make compression`, commit 913aded, doc/records/compression.csv) with the model beside it:
+The compression of both states at the three corners that set it, measured on the extracted macro (`make compression`, commit 913aded, before the gain step below was changed, doc/records/compression.csv) with the model beside it. On 8c0a0be the CI's measured rows at ss_cold read -23.89 and -16.79 dBm and the model -23.90 and -16.84 dBm:
 
 | State | Figure | tt | ss_cold | ss_hot |
 |---|---|---|---|---|
@@ -85,13 +87,13 @@ The compression of both states at the three corners that set it, measured on the
 
 The model takes each stage's cubic in place in the two-stage chain in both states and agrees with the measured record within 0.09 dB in the high-gain state and 0.47 dB in the low-gain state. The stretch compression row is met at tt and at the fast corners and missed at ss_cold and ss_hot.
 
-Four rows are missed and stand in signoff/pending with their best figures: the low-gain noise figure (8.0 to 10.8 dB against 8 dB), the low-gain input P1dB of the model (-16.81 dBm at ss_cold and -15.49 dBm at ss_hot against -15 dBm), and the measured input P1dB at ss_cold in both states (-23.88 dBm against -20 dBm and -16.75 dBm against -15 dBm). The cascode lines that follow Vbe lifted Q1's headroom from -0.07 V to 0.24 V at ss_cold, but the compression there is set by stage 2's input swing on its Q1 and Q2 junctions and did not move (see the note on cascode headroom and compression, and the note on the low-gain compression for the earlier attempts). Every planted fault is caught.
+Four rows are missed and stand in signoff/pending with their best figures: the low-gain noise figure (8.0 to 10.7 dB against 8 dB), the low-gain input P1dB of the model (-16.84 dBm at ss_cold and -15.53 dBm at ss_hot against -15 dBm), and the measured input P1dB at ss_cold in both states (-23.89 dBm against -20 dBm and -16.79 dBm against -15 dBm). The cascode lines that follow Vbe lifted Q1's headroom from -0.07 V to 0.24 V at ss_cold, but the compression there is set by stage 2's input swing on its Q1 and Q2 junctions and did not move (see the note on cascode headroom and compression, and the note on the low-gain compression for the earlier attempts). Every planted fault is caught.
 
 ## Layout
 
 ![macro layout](doc/top.png)
 
-The macro is drawn by klayout.db scripts from the kit's SG13_dev PCells, one script a block, every wire written out (`make gds`, picture by `make png`). The top cell (`layout/top.py`, cells/top.sp) is 192.5 by 335.9 um (top.area_um2 64,659 um2). It holds the core, with both stages side by side at the top and the bias below them, and the enable block (86.2 by 28.0 um, `layout/enable.py`) under the bias, far from the RF path. The enable's irefi, pd, pdb and qc rise straight into the bias, and its gs, gf and vcas climb the left side of the core on Metal3 and reach the stages' channel tracks on Metal5. Both stages are one cell (72.0 by 95.6 um) placed twice in one orientation. In each stage a ptap1 stands in each gap between the npn13G2 columns (every emitter within 7.2 um of a tap). The bias block (141.2 by 165.5 um) holds both cascode lines, and its channel tracks and risers are written out in tables in `layout/bias.py`. The core's channel carries vcas to stage 1 and vcas2 to stage 2.
+The macro is drawn by klayout.db scripts from the kit's SG13_dev PCells, one script a block, every wire written out (`make gds`, picture by `make png`). The top cell (`layout/top.py`, cells/top.sp) is 192.5 by 342.6 um (top.area_um2 65,949 um2). It holds the core, with both stages side by side at the top and the bias below them, and the enable block (95.2 by 28.0 um, `layout/enable.py`) under the bias, far from the RF path. The enable's irefi, pd, pdb, qc, glim and goff rise straight into the bias, and its gs, gf and vcas climb the left side of the core on Metal3 and reach the stages' channel tracks on Metal5. Both stages are one cell (72.0 by 95.6 um) placed twice in one orientation. In each stage a ptap1 stands in each gap between the npn13G2 columns (every emitter within 7.2 um of a tap). The bias block (141.2 by 166.5 um) holds both cascode lines, and its channel tracks and risers are written out in tables in `layout/bias.py`. The core's channel carries vcas to stage 1 and vcas2 to stage 2.
 
 signoff/core.toml lists the stage, bias, enable, core and top cells with the top's GDS. Each is clean in DRC and matched in LVS, and its LEF check passes on the top cell (build/lef/top.lef, written by `make lef`). The configuration also holds the core's S21 row and the enable's own rows on its extracted netlist, and ended SIGNOFF PASS in the run that the results cite. The kit's antenna deck (`make antenna`) finds no violation on the top cell. The kit's density deck (`make density`) is run for a report only, because a hard macro's density is set by the chip's fill:
 
@@ -109,11 +111,11 @@ The LEF abstract (build/lef/top.lef, macro top, class BLOCK) gives each pin on i
 
 | Pin | Place | Metal | Connects to |
 |---|---|---|---|
-| in | left edge, y 270.3 to 274.3 um | TopMetal1 | the input coil Lg from rfin |
-| out | right edge, y 263.3 to 281.3 um | TopMetal2 | the 50 ohm output |
+| in | left edge, y 277.0 to 281.0 um | TopMetal1 | the input coil Lg from rfin |
+| out | right edge, y 270.0 to 288.0 um | TopMetal2 | the 50 ohm output |
 | ld1, ld2 | top edge, x 84.5 to 90.5 um and 162.6 to 168.6 um | TopMetal2 | the load coils Ld1 and Ld2 from vdd |
 | rtnc1, rtnc2 | top edge, 42.4 um wide | Metal5 | ground, through the shortest strap the chip allows |
-| rtn1, rtn2 | pads of 7.1 by 8 um at x 34.7 and 116.7 um, y 240.3 um | TopMetal2 | ground, from the chip's TopMetal2 ground plane above them |
+| rtn1, rtn2 | pads of 7.1 by 8 um at x 34.7 and 116.7 um, y 247.0 um | TopMetal2 | ground, from the chip's TopMetal2 ground plane above them |
 | en, gstep, iref | bottom edge, x 37.8, 41.8 and 65.8 um | Metal3 | 1.2 V CMOS logic, and the 20 uA reference |
 | vss, vdd | bottom edge, x 5.8 to 9.8 um and 165.8 to 169.8 um | Metal5 | the supply, 4 um straps |
 
@@ -123,7 +125,7 @@ The coil values of the specification's runs count from the core's nodes, so the 
 
 The reference must come from a source that stops at vdd (a pmos mirror, for example), because the series switch opens iref in power-down. The testbenches model it as a 20 uA source whose current falls to zero within about 0.2 V of vdd.
 
-gstep may change while the macro is active or in power-down. In power-down the macro stays in the high-gain state whatever gstep is, and on wake it comes up in the state that gstep selects. The step settles within 36 ns of a gstep edge (35.1 ns at ss_hot).
+gstep may change while the macro is active or in power-down. In power-down the macro stays in the high-gain state whatever gstep is, and on wake it comes up in the state that gstep selects. The steering bypass is ramped from vcas at about 30 uA, so vcas moves by at most 14.5 mV on a gstep edge. The output is within 1 dB of its new level 55.6 ns after gstep rises (ss_hot) and 5.3 ns after it falls, and the bias lines settle to 1 mV within 66 ns (65.9 ns at ss_hot). The steering pairs that are off sit on an off level one junction above vss, 0.20 to 0.61 V reverse biased in every state.
 
 ## Sign-off
 
