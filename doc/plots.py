@@ -193,8 +193,7 @@ def plot_step():
     axis.set_xlabel("time from gstep rising (ns); gstep falls at 130 ns")
     axis.set_ylabel("24 GHz gain (dB)")
     axis.legend(fontsize=8, loc="upper right")
-    axis.set_title("Haavi gain step, 24 GHz output against the available -40 dBm tone
-"
+    axis.set_title("Haavi gain step, 24 GHz output against the available -40 dBm tone\n"
                    "extracted macro", fontsize=11)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     footnote(figure, "step_tone")
