@@ -18,7 +18,7 @@ Every figure below is marked with what produced it:
    * - model
      - The Python model (``haavi.model``), built at the same corner from block simulations of the extracted stage, bias and enable.
 
-Unless another run is named, figures come from the clean-clone CI run of commit 8c0a0be (2026-12-24, signoff/core.toml SIGNOFF PASS, signoff/haavi.toml SIGNOFF OPEN), except the model's line settling, which is from a run of the model_settle bench outside CI on the decks of the final commit. The full table of the clean-clone CI run is at the end of this document. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C). Min and max are over these five corners. Mismatch spreads are over ten fixed-seed samples at tt.
+Unless another run is named, figures come from the clean-clone CI run of commit f35dd0b (2026-12-24, signoff/core.toml SIGNOFF PASS, signoff/haavi.toml SIGNOFF OPEN). The full table of the clean-clone CI run is at the end of this document. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C). Min and max are over these five corners. Mismatch spreads are over ten fixed-seed samples at tt.
 
 Ports
 -----
@@ -465,7 +465,7 @@ From a gstep rise, gs crosses its midpoint within 14.0 to 16.0 ns over the corne
 
 .. image:: plots/step.png
 
-The plot (``make plots``, extracted macro) shows the 24 GHz gain through both edges at ss_cold and ss_hot.
+The plot (``make plots``, extracted macro) shows the 24 GHz gain through both edges at ss_cold and ss_hot. The switched feedback takes about 3.5 dB within a few ns of gstep rising, and the steering pair takes the rest once gs nears vcas, about 45 ns later. On a fall the gain returns within about 5 ns.
 
 S-parameters and stability
 --------------------------
@@ -494,7 +494,7 @@ On a rising en the clamps are released within 1.59 ns (enable bench, extracted),
 
 .. image:: plots/wake.png
 
-The plot (``make plots``, extracted macro) shows the output envelope against its settled value at tt and at ss_hot. The model's first-order wake term, the pulse plus the decay of each line's error to 1 mV with its own fitted time constant, gives 95.9 ns at tt against 95.6 ns from the line-settling bench, and 113.5 against 113.0 ns at ss_hot (model_settle bench on the decks of the final commit, and the clean-clone CI run of 8c0a0be).
+The plot (``make plots``, extracted macro) shows the output envelope against its settled value at tt and at ss_hot. The model's first-order wake term, the pulse plus the decay of each line's error to 1 mV with its own fitted time constant, gives 95.9 ns at tt against 95.6 ns from the line-settling bench, and 113.5 against 113.0 ns at ss_hot (clean-clone CI run of commit f35dd0b).
 
 Compression
 -----------

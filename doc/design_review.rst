@@ -686,7 +686,7 @@ gs is still switched from vcas, but through a limiter. A pmos of ten 10 um by 0.
      - Row or run
    * - H3
      - The step pulled vcas down 150 mV for about 30 ns and lagged by 20 to 40 ns.
-     - The limiter carries about 30 uA, not the plan's 45 uA, because vcas comes from a shunt of two junctions whose output resistance is 250 to 420 ohm. At 45 uA it moved 16 to 19.5 mV on the schematic. The gate resistor spreads the gf edge, whose coupling through the switch was most of the remaining movement (see the note on the steering switch limit). vcas moves 9.35 to 14.45 mV on a rise and 5.26 to 10.72 mV on a fall. The step is now one ramp of about 40 ns and no longer lags, but it is slower: the lines settle 52.5 to 65.9 ns after a gstep rise (24.1 to 35.1 ns before), and a tone is within 1 dB 53.8 ns (ss_cold) and 55.6 ns (ss_hot) after it. The goal of 20 ns is not reached.
+     - The limiter carries about 30 uA, not the plan's 45 uA, because vcas comes from a shunt of two junctions whose output resistance is 250 to 420 ohm. At 45 uA it moved 16 to 19.5 mV on the schematic. The gate resistor spreads the gf edge, whose coupling through the switch was most of the remaining movement (see the note on the steering switch limit). vcas moves 9.35 to 14.45 mV on a rise and 5.26 to 10.72 mV on a fall. The step is still taken in two moves: the switched feedback takes about 3.5 dB within a few ns of gstep rising, and the steering pair the rest once gs nears vcas, about 45 ns later (the step plot in the datasheet). It is slower than before: the lines settle 52.5 to 65.9 ns after a gstep rise (24.1 to 35.1 ns before), and a tone is within 1 dB 53.8 ns (ss_cold) and 55.6 ns (ss_hot) after it. The goal of 20 ns is not reached.
      - rows vcas_step (14.45 mV at ff_hot, at most 20), step_time (65.93 ns at ss_hot, at most 100) and step_tone at ss_hot and ss_cold
    * - H4
      - Steering pairs reverse biased by up to 1.34 V.
@@ -701,7 +701,7 @@ gs is still switched from vcas, but through a limiter. A pmos of ten 10 um by 0.
      - goff is the middle of the power-down divider's lower leg (two rhigh halves of 1.95 Mohm). The plan's tap of its own (4 Mohm) took the power-down current to 1.55 uA at ff_hot on the schematic, because rhigh at bcs and 85 C is well under its nominal value. Sharing the divider adds no current (see the note on the off-level tap).
      - rows idd_off and idd_off_low (0.925 and 0.926 uA at ff_hot, at most 2)
 
-Drawn, the enable is 95.2 by 28.0 um (86.2 by 28.0 before), the bias 141.2 by 166.5 um and the top cell 192.5 by 342.6 um (65,949 um2). The enable's glim and goff rise straight into the bias, and goff runs on a channel track of the core to stage 2's gs. Every cell is clean in DRC and matched in LVS. The figures above are from the clean-clone CI run of commit 8c0a0be, except the step time of the plan's 45 uA limiter and the offsets against the old switch, which are schematic runs outside CI.
+Drawn, the enable is 95.2 by 28.0 um (86.2 by 28.0 before), the bias 141.2 by 166.5 um and the top cell 192.5 by 342.6 um (65,949 um2). The enable's glim and goff rise straight into the bias, and goff runs on a channel track of the core to stage 2's gs. Every cell is clean in DRC and matched in LVS. The figures above are from the clean-clone CI run of commit f35dd0b, except the vcas movement of the plan's 45 uA limiter and the offsets against the old switch, which are schematic runs outside CI. That run took 100.4 CPU-minutes and 1041 s wall. The run of 8c0a0be, with the model's settling deck at 50 ps, took 121.2 CPU-minutes. The same decks read 15 to 36 percent slower in it than in the run of 913aded, so runs on these machines differ widely (see the note on CI's CPU budget).
 
 Planted faults
 --------------

@@ -40,7 +40,7 @@ The enable block translates en to the vdd domain with a current-limited hv nmos 
 
 ## Results
 
-Every figure is from the clean-clone CI run of commit 8c0a0be (2026-12-24), in which signoff/core.toml ended SIGNOFF PASS and signoff/haavi.toml SIGNOFF OPEN, except the model's line settling, which is from a run of the model_settle bench on the same decks and circuit outside CI (see the CI paragraph below). Every macro deck simulates the flat extracted top cell (both stages, the bias and the enable as drawn), and the stage, bias and enable benches the extracted block alone. The corner columns are the high-gain state (gstep low), and the last column gives the low-gain state's figure at its worst corner with the project's limit for that state. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the rows at 2.5 V and 85 C run every process there. The datasheet (doc/datasheet.rst) gives every figure with its mark and the design review what moved with the cascode lines.
+Every figure is from the clean-clone CI run of commit f35dd0b (2026-12-24), in which signoff/core.toml ended SIGNOFF PASS and signoff/haavi.toml SIGNOFF OPEN. Every macro deck simulates the flat extracted top cell (both stages, the bias and the enable as drawn), and the stage, bias and enable benches the extracted block alone. The corner columns are the high-gain state (gstep low), and the last column gives the low-gain state's figure at its worst corner with the project's limit for that state. The corners are tt (2.4 V, 27 C), ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 85 C), ff_hot (2.5 V, 85 C) and ff_cold (2.5 V, -40 C), and the rows at 2.5 V and 85 C run every process there. The datasheet (doc/datasheet.rst) gives every figure with its mark and the design review what moved with the cascode lines.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Low-gain state, worst (limit) |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ Every figure is from the clean-clone CI run of commit 8c0a0be (2026-12-24), in w
 
 Wake-up is the time from en rising until the -40 dBm tone's output stays within 1 dB of its settled amplitude. The off-gap wakes and the wake with gstep high run at ss_hot alone, the slowest corner, the tone step at ss_hot and ss_cold, and the measured compression rows at ss_cold alone, the corner that sets both states' compression. The rows marked project, the gap, line-settling, reference-cascode and enable rows and every low-gain row are rows of the project's own configurations, and the enable rows are taken on the extracted enable in signoff/core.toml. Over ten mismatch samples at tt, S21 spans 19.71 to 22.67 dB, the active current 9.75 to 11.80 mA, the line settling 93.6 to 96.8 ns and the S21 step 10.73 to 11.92 dB. The stretch noise figure of 5 dB at tt is met (4.04 dB).
 
-The compression of both states at the three corners that set it, measured on the extracted macro (`make compression`, commit 913aded, before the gain step below was changed, doc/records/compression.csv) with the model beside it. On 8c0a0be the CI's measured rows at ss_cold read -23.89 and -16.79 dBm and the model -23.90 and -16.84 dBm:
+The compression of both states at the three corners that set it, measured on the extracted macro (`make compression`, commit 913aded, before the gain step below was changed, doc/records/compression.csv) with the model beside it. On f35dd0b the CI's measured rows at ss_cold read -23.89 and -16.79 dBm and the model -23.90 and -16.84 dBm:
 
 | State | Figure | tt | ss_cold | ss_hot |
 |---|---|---|---|---|
@@ -125,13 +125,13 @@ The coil values of the specification's runs count from the core's nodes, so the 
 
 The reference must come from a source that stops at vdd (a pmos mirror, for example), because the series switch opens iref in power-down. The testbenches model it as a 20 uA source whose current falls to zero within about 0.2 V of vdd.
 
-gstep may change while the macro is active or in power-down. In power-down the macro stays in the high-gain state whatever gstep is, and on wake it comes up in the state that gstep selects. The steering bypass is ramped from vcas at about 30 uA, so vcas moves by at most 14.5 mV on a gstep edge. The output is within 1 dB of its new level 55.6 ns after gstep rises (ss_hot) and 5.3 ns after it falls, and the bias lines settle to 1 mV within 66 ns (65.9 ns at ss_hot). The steering pairs that are off sit on an off level one junction above vss, 0.20 to 0.61 V reverse biased in every state.
+gstep may change while the macro is active or in power-down. In power-down the macro stays in the high-gain state whatever gstep is, and on wake it comes up in the state that gstep selects. The steering bypass is ramped from vcas at about 30 uA, so vcas moves by at most 14.5 mV on a gstep edge. The switched feedback takes about 3.5 dB of the step within a few ns and the steering pair the rest about 45 ns later, so the output is within 1 dB of its new level 55.6 ns after gstep rises (ss_hot) and 5.3 ns after it falls, and the bias lines settle to 1 mV within 66 ns (65.9 ns at ss_hot). The steering pairs that are off sit on an off level one junction above vss, 0.20 to 0.61 V reverse biased in every state.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. `signoff run signoff/haavi.toml` runs every bench at every corner and the mismatch samples, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-A clean-clone `.ci/run` of commit 913aded with an empty HOME on 8 cores ended with exit 0 (151 tests passed, signoff/core.toml SIGNOFF PASS, signoff/haavi.toml SIGNOFF OPEN with the four rows of signoff/pending, 6 of 6 faults caught, no antenna violation) in 1101 s wall and 93.6 CPU-minutes (user plus sys), inside the 110 CPU-minutes that keep a 2-core machine inside CI's 120-minute limit. Its figures equal those of the `make signoff` run on 36af5b8 except the rows whose decks changed solver or step since (line settling, step time, the model's settling and compression), which the results give from this run. The CPU time of a whole run moves by 20 percent or more between runs on these machines (see the design review).
+A clean-clone `.ci/run` of commit f35dd0b with an empty HOME on 8 cores ended with exit 0 (151 tests passed, signoff/core.toml SIGNOFF PASS, signoff/haavi.toml SIGNOFF OPEN with the four rows of signoff/pending, 7 of 7 faults caught, no antenna violation) in 1041 s wall and 100.4 CPU-minutes (user plus sys), inside the 110 CPU-minutes that keep a 2-core machine inside CI's 120-minute limit. The run of 8c0a0be, whose decks differ only in the model's settling step, took 121.2 CPU-minutes. The CPU time of a whole run moves by 20 percent or more between runs on these machines (see the design review).
 
 ## Set-up and tests
 

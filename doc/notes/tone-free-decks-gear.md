@@ -27,3 +27,5 @@ Later, with the steering pairs' off level in the bias (commit 22b2bda), KLU foun
 The same CI run took 119.6 CPU-minutes, with runs of the project's own beside it for part of the time. Against the run of 913aded it added the step with a tone at ss_cold (about 4 CPU-minutes) and the off-level fault's five dcop runs. The vdd ramp of the supply decks (2 us with en low) then went from the trapezoidal rule at 1 ns to gear at 5 ns, which saves about 6 of 36 CPU-seconds a run over 14 runs and moved the power-down current at ff_hot from 0.9258 to 0.9254 uA.
 
 The clean-clone CI run of 8c0a0be took 121.2 CPU-minutes (1341 s wall) with nothing else of the project running beside it, against 93.6 for 913aded. Summed from the run folders, the benches whose circuit barely changed (wake, sparam, stages, bias loop) each took 15 to 36 percent longer than in 913aded's run, and the additions (the step with a tone at ss_cold, the off-level fault, the model's settling deck on the default solver under the one-shot fault) account for about 12 minutes. The model's settling deck then went from 50 to 100 ps: at the five corners it reads 73.63 to 113.45 ns against 73.75 to 113.67 ns at 50 ps, and the one-shot fault still misses the row (305 to 384 ns at tt, ss_cold and ss_hot).
+
+The clean-clone CI run of f35dd0b, with the model's settling deck at 100 ps, took 100.4 CPU-minutes (1041 s wall). Its figures equal those of 8c0a0be's run except the model's line settling.
