@@ -10,10 +10,10 @@ import matplotlib.pyplot as plt
 import numpy as np
 from PIL import Image
 
-from haavi.envelope import envelope, settle_time
+from haavi.envelope import envelope, settle_time, tone_gain_db
 from haavi.noise import nf_db, noise_factor_from_input
 from haavi.rawfile import read_raw
-from haavi.settling import crossings
+from haavi.settling import crossings, step_edges
 from haavi.twoport import db20, rollett, sparams_from_raw
 
 RUNS = Path("build/plots")
@@ -181,16 +181,15 @@ def plot_step():
     for corner in STEP_CORNERS:
         plot = read_raw(run_file("step_tone", corner, "step_tone.raw"))[-1]
         time = plot["time"].real
-        step = plot["v(gstep)"].real
-        rise = crossings(time, step, 0.5 * step.max(), True)[0]
+        rise, fall = step_edges(time, plot["v(gstep)"].real)
         t_env, out = envelope(time, plot["v(rfout)"].real, TONE)
         _, source = envelope(time, plot["v(src)"].real, TONE)
-        gain = db20(out / (0.5 * source))
-        axis.plot(1e9 * (t_env - rise), gain, color=COLORS[corner], lw=1.1, label=corner)
+        axis.plot(1e9 * (t_env - rise), tone_gain_db(out, 0.5 * source), color=COLORS[corner], lw=1.1,
+                  label=corner)
 
     axis.axvline(0, color="0.4", lw=0.8, ls=":")
     axis.grid(True, lw=0.4, color="0.85")
-    axis.set_xlabel("time from gstep rising (ns); gstep falls at 130 ns")
+    axis.set_xlabel(f"time from gstep rising (ns); gstep falls at {1e9 * (fall - rise):.0f} ns")
     axis.set_ylabel("24 GHz gain (dB)")
     axis.legend(fontsize=8, loc="upper right")
     axis.set_title("Haavi gain step, 24 GHz output against the available -40 dBm tone\n"
