@@ -38,10 +38,10 @@ Ports
      - 50 ohm RF output through the on-core 0.5 pF Cout.
    * - en
      - in
-     - 1.2 V CMOS enable (1.08 to 1.32 V), high is active, 100 ps edges.
+     - 1.2 V CMOS enable (1.08 to 1.32 V), high is active, 100 ps edges. It must be driven rail to rail from the logic supply, because its input switches near the threshold of an hv nmos, above 0.65 of the supply at the slow corners.
    * - gstep
      - in
-     - 1.2 V CMOS gain step (1.08 to 1.32 V), high selects the low-gain state, 100 ps edges. It may change while the macro is active or in power-down, and it draws no static current in either state.
+     - 1.2 V CMOS gain step (1.08 to 1.32 V), high selects the low-gain state, 100 ps edges. It must be driven rail to rail from the logic supply, because its input switches near the threshold of an hv nmos, above 0.65 of the supply at the slow corners. It may change while the macro is active or in power-down, and it draws no static current in either state.
    * - iref
      - in
      - 20 uA reference current into the macro. It is opened by a series switch in power-down.
@@ -52,7 +52,7 @@ Ports
      - supply
      - Ground, and the return of both stages through their straps.
 
-The reference must come from a source that stops at vdd, for example a pmos mirror from vdd, because the series switch opens iref in power-down and a source with more compliance would pull iref above the supply. The testbenches feed iref from vdd through a 20 uA source whose current falls to zero within about 0.2 V of vdd, and the supply figures count its current.
+The reference must come from a source that stops at vdd, for example a pmos mirror from vdd, because the series switch opens iref in power-down and a source with more compliance would pull iref above the supply. The testbenches feed iref from vdd through a 20 uA source whose current falls to zero within about 0.2 V of vdd, and the supply figures count its current. That source has no capacitance of its own, and the wake-up figures are for it. A line on iref is charged to vdd in power-down and dumps its charge into the bias mirror on wake, so capacitance on iref lengthens the wake-up, and a line of a few picofarads fails the 200 ns limit at ss_hot. The source must therefore sit close to the iref pin.
 
 The input coil Lg (0.49 nH), the load coils Ld1 (0.40 nH) and Ld2 (0.60 nH), all with a Q of 12 at 24 GHz and counted from the core's nodes, and the return straps (6.0 pH and 0.065 ohm for each emitter return, 2.6 pH and 0.033 ohm for each cascode and steering bypass return) are outside the drawn macro and belong to the integration. The pins, and the coil values at them, are given under Layout.
 
@@ -490,7 +490,7 @@ Power-down and wake-up
 
 In power-down (en low) the reference is opened, every mirror node is clamped, the feed and the foot of both cascode shunts are cut, and a 6.5 MOhm rhigh divider holds both cascode lines at 0.6 of vdd, so that no npn13G2 sees more than 1.5 V. The middle of the divider's lower leg holds the steering pairs' off level at 0.3 vdd. The supply current counts the reference source. It is 0.925 uA at ff_hot, 2.5 V and 85 C (0.926 uA with gstep high), against a limit of 2 uA. The off level adds nothing, because it shares the divider's current.
 
-On a rising en the clamps are released within 1.59 ns (enable bench, extracted), and a one-shot quick-charge pulse (57.4 to 95.8 ns over the corners) shorts the bias filter resistors so that the bias lines are charged before the pulse ends. The wake-up time is measured from en rising until the output of a -40 dBm tone stays within 1 dB of its settled amplitude. It is 55.0 ns at tt and 73.5 ns at the slowest corner (ss_hot). After off gaps of 20, 70 and 150 ns the one-shot has reset, and the wake at ss_hot is 56.1, 67.9 and 72.3 ns. With gstep held high through power-down and the wake, the macro comes up in the low-gain state within 74.8 ns at ss_hot. The tone decks run at a 5 ps largest step, which against 4 ps moved the wake by 0.13 ns at most.
+On a rising en the clamps are released within 1.59 ns (enable bench, extracted), and a one-shot quick-charge pulse (57.4 to 95.8 ns over the corners) shorts the bias filter resistors so that the bias lines are charged before the pulse ends. The wake-up time is measured from en rising until the output of a -40 dBm tone stays within 1 dB of its settled amplitude. With the testbenches' reference it is 55.0 ns at tt and 73.5 ns at the slowest corner (ss_hot). After off gaps of 20, 70 and 150 ns the one-shot has reset, and the wake at ss_hot is 56.1, 67.9 and 72.3 ns. With gstep held high through power-down and the wake, the macro comes up in the low-gain state within 74.8 ns at ss_hot. The tone decks run at a 5 ps largest step, which against 4 ps moved the wake by 0.13 ns at most.
 
 .. image:: plots/wake.png
 

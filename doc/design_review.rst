@@ -94,6 +94,10 @@ Cases from a second reading
      - In power-down at 2.5 V and 85 C a 1.6 V vcas can put more than 1.5 V across Q1 and Q2, hidden by the default gmin.
      - The divider taps 0.6 of vdd (1.5 V at 2.5 V). A tap near 1.3 V was tried and leaves x too low at ff_cold, where Q3 then sees 1.58 V.
      - dcop ``vce_max_powerdown_v`` and ``vce_max_powerdown_gmin_1e-15_v`` (1.33 V and 1.34 V at ff)
+   * - 4
+     - A few picofarads on iref, charged to vdd in power-down, flood the bias mirror on wake and fail the 200 ns wake-up at ss_hot.
+     - The datasheet asks for the source close to the iref pin.
+     - No bench.
 
 Port changes
 ------------

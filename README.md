@@ -32,8 +32,8 @@ The enable block translates en to the vdd domain with a current-limited hv nmos 
 |---|---|---|
 | rfin | in | 50 ohm RF input, DC-blocked inside stage 1 |
 | rfout | out | 50 ohm RF output through Cout |
-| en | in | 1.2 V CMOS enable, high is active |
-| gstep | in | 1.2 V CMOS gain step, high selects the low-gain state, may change while active or in power-down |
+| en | in | 1.2 V CMOS enable, high is active, driven rail to rail from the logic supply |
+| gstep | in | 1.2 V CMOS gain step, high selects the low-gain state, driven rail to rail from the logic supply, may change while active or in power-down |
 | iref | in | 20 uA reference current, fed from vdd, opened in power-down |
 | vdd | supply | 2.3 to 2.5 V |
 | vss | supply | ground |
@@ -123,7 +123,7 @@ The emitter returns rtn1 and rtn2 are the only pins that do not reach the edge. 
 
 The coil values of the specification's runs count from the core's nodes, so the coils attached at the pins are the lead less: Lg 0.485 nH at in, Ld1 0.36 nH at ld1 and Ld2 0.56 nH at ld2, each with a Q of about 12 at 24 GHz. The active current through vdd and vss is the bias, enable and steering current alone, because the stage currents enter through the load coils and leave through the return pins.
 
-The reference must come from a source that stops at vdd (a pmos mirror, for example), because the series switch opens iref in power-down. The testbenches model it as a 20 uA source whose current falls to zero within about 0.2 V of vdd.
+The reference must come from a source that stops at vdd (a pmos mirror, for example), because the series switch opens iref in power-down. The testbenches model it as a 20 uA source whose current falls to zero within about 0.2 V of vdd. That source has no capacitance of its own, and the wake-up figures are for it. A line on iref is charged to vdd in power-down and dumps its charge into the bias mirror on wake, so capacitance on iref lengthens the wake-up, and a line of a few picofarads fails the 200 ns limit at ss_hot. The source must therefore sit close to the iref pin.
 
 gstep may change while the macro is active or in power-down. In power-down the macro stays in the high-gain state whatever gstep is, and on wake it comes up in the state that gstep selects. The steering bypass is ramped from vcas at about 30 uA, so vcas moves by at most 14.5 mV on a gstep edge. The switched feedback takes about 3.5 dB of the step within a few ns and the steering pair the rest about 45 ns later, so the output is within 1 dB of its new level 55.6 ns after gstep rises (ss_hot) and 5.3 ns after it falls, and the bias lines settle to 1 mV within 66 ns (65.9 ns at ss_hot). The steering pairs that are off sit on an off level one junction above vss, 0.20 to 0.61 V reverse biased in every state.
 
